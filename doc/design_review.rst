@@ -1,0 +1,62 @@
+Design review
+=============
+
+The plan of the channel was reviewed before any design work by reading it against the specification, with hand arithmetic and small behavioural models and no circuit simulation. Each finding below was shown with a failing case, and the plan was changed before the blocks were designed. A second reading of the plan later added the cases in the second table. The last column names the test or run in this project that covers the case, or says plainly that the covering part is not built yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A1's 300 to 400 kOhm output drives the bandpass input directly (about R1/(1 + 2j) at f0). A1 falls to about 27 dB, f0 moves to 120 kHz and the channel gives about 48 dB.
+     - Blocks the design
+     - An NMOS source follower on each A1 output inside ``first_stage``, with its 1/gm counted in R1.
+     - ``channel`` (``gain_db`` at every corner, rows ``gain`` and ``function_typ``), with A1 loaded by the real bandpass in ``snica``.
+   * - 2
+     - R2 in rppd carries about half of Cb to substrate. Simulated as one instance, the kit model hides it. Split into sections, Q rises from 2 to 4.5 and the gain by 6.8 dB.
+     - Misses the gain row on silicon
+     - Cb near 3 pF and Ca near 4.5 pF, R2 near 0.88 MOhm. Every rppd above 200 kOhm is netlisted as at least ten series units.
+     - ``loops`` prints ``bp_q`` at every corner. The ``gain`` row.
+   * - 3
+     - A plain binary search truncates, so the residual lies between 0 and 20 uV, and with the comparator offset the worst case reaches 31 to 35 uV.
+     - Misses ``offset_trimmed``
+     - Every trial is made half an LSB low (``half``), released at ``done``, so the code rounds. The comparator is designed for a 2.5 mV sigma.
+     - The logic test in ``make test`` sets offsets 0.1 LSB on each side of code thresholds in both signs. Row ``offset_trimmed``. A project row on ``comparator.offset_mv`` at 2.5 mV is not written yet.
+   * - 4
+     - A register reset to code 0 saturates the output during the wait, and the MSB trial then overshoots at the slow corner, losing the MSB for offsets of 10 to 19 uV.
+     - Misses ``offset_trimmed`` at the slow corner
+     - Code 64 is held from reset through a 16-period wait that is the MSB trial. Bits 5 and 4 get 16 periods, bits 3 and 2 get 12, and ``done`` comes at 108 periods.
+     - The logic test checks code 64 and ``half`` through the wait and ``done`` within 111 periods. The model sweep of the offset in 0.25 uV steps is not built yet. Row ``offset_trimmed`` at the slow corner.
+   * - 5
+     - Each strobe sees about 15 uV rms of input noise on silicon, so the last two bits are close to random and about 10 % of parts end outside 30 uV. ngspice transients are noiseless and can't show it.
+     - Misses the offset requirement on silicon
+     - Bits 1 and 0 are decided by a majority of five strobes after an 8-period settle.
+     - The majority vote is in the logic and its test. The calibration on the model with seeded noise is not built yet.
+   * - 6
+     - The trim path's own 300 kOhm is inside the IP and gives about 70 nV/rtHz, against the 40 nV/rtHz row.
+     - Blocks the noise row
+     - The noise figure counts everything but the detector's resistance. The passive trim path is the first attempt, an electronically cooled output resistance the second.
+     - ``noise`` prints ``input_nv`` (the row), ``amplifier_nv`` and ``total_nv``.
+   * - 7
+     - Ripple that enters after the modulator leaves at a beat frequency (190 kHz ripple at 10 kHz). A bench that reads only ``fripple`` passes a failing channel.
+     - The bench passes a failing design
+     - The measurement reads the output at ``fripple`` and at each difference with the chopper harmonics 1 to 7, over whole 10 kHz cycles, and refers the worst to the input by the run's own gain.
+     - ``tests/test_measure.py`` and ``tests/test_channel_post.py``: a record with a 10 kHz line and no 190 kHz line, lines in both orders, and garbled and missing records, which fail.
+   * - 8
+     - Swapped bandpass capacitors move the gain by only 3.5 dB, and a wrong-sign CMFB voids the run rather than failing a row.
+     - The fault check fails
+     - Plant R2 at R1's value, caught by a row on the model's gain. The start-up bench prints the run's length when the common mode never settles.
+     - The planted faults and the model are not built yet. ``startup`` prints the run's length when it never settles.
+   * - 9
+     - The trim path is rppd and cap_cmim while the detector model is fixed, so the match moves from 3 % at the typical corner to about 9 % at the others.
+     - Margin
+     - Quote the match at the typical corner only, and size the trim range for the untrimmed offset with a 9 % mismatch.
+     - ``channel`` prints ``offset_before_uv`` at every corner and sample (row ``offset_untrimmed``).

@@ -1,0 +1,1 @@
+"""SNICA measurement and model scripts."""

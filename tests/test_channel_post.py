@@ -1,0 +1,104 @@
+"""Tests of the channel and supply-rejection post scripts."""
+
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from snica import channel_post, psrr_post
+from snica.deck import parameters, value
+from snica.wave import WaveformError
+
+GAIN = 1000.0
+
+
+def channel_record(code=77, offset=-42e-6, residual=3e-6):
+    time = np.linspace(0, 800e-6, 80001)
+    t_enable, t_strobe, t_done, t_step = 110e-6, 200e-6, 660e-6, 700e-6
+    output = np.where(time < t_done, GAIN * (offset + 10e-6), GAIN * residual)
+    output = output + np.where(time < t_step, 0.0, GAIN * 300e-6 * (1 - np.exp(-(time - t_step) / 4e-6)))
+    waves = {
+        "time": time,
+        "v(outp)-v(outn)": output,
+        "v(done)": np.where(time > t_done, 1.2, 0.0),
+        "v(strobe)": np.where((time > t_strobe) & (time < t_strobe + 5e-6), 1.2, 0.0),
+        "i(vdd)": np.full_like(time, -200e-6),
+        "i(vref)": np.full_like(time, -2e-6),
+        "v(vdd)": np.full_like(time, 1.2),
+    }
+    for index in range(7):
+        waves[f"v(c{index})"] = np.full_like(time, 1.2 if code >> index & 1 else 0.0)
+    deck = {"t_enable": t_enable, "t_step": t_step, "v_step": 300e-6, "v_ref": 0.5}
+    return waves, deck
+
+
+def test_channel_figures():
+    waves, deck = channel_record()
+    results = channel_post.figures(waves, deck)
+    assert results["gain_db"] == pytest.approx(60.0, abs=0.01)
+    assert results["code"] == 77
+    assert results["done_us"] == pytest.approx(550.0, abs=0.1)
+    assert results["offset_before_uv"] == pytest.approx(-42.0, abs=0.1)
+    assert results["offset_after_uv"] == pytest.approx(3.0, abs=0.1)
+    assert results["power_uw"] == pytest.approx(241.0, abs=0.5)
+    assert results["settle_us"] == pytest.approx(4 * np.log(100), rel=0.1)
+
+
+def test_channel_offset_signs():
+    waves, deck = channel_record(offset=55e-6, residual=-7e-6)
+    results = channel_post.figures(waves, deck)
+    assert results["offset_before_uv"] == pytest.approx(55.0, abs=0.1)
+    assert results["offset_after_uv"] == pytest.approx(-7.0, abs=0.1)
+
+
+def test_channel_without_done_fails():
+    waves, deck = channel_record()
+    waves["v(done)"] = np.zeros_like(waves["time"])
+    with pytest.raises(WaveformError):
+        channel_post.figures(waves, deck)
+
+
+def test_channel_missing_vector_fails():
+    waves, deck = channel_record()
+    del waves["i(vref)"]
+    with pytest.raises(WaveformError):
+        channel_post.figures(waves, deck)
+
+
+def test_channel_inverted_gain_fails():
+    waves, deck = channel_record()
+    waves["v(outp)-v(outn)"] = -waves["v(outp)-v(outn)"]
+    with pytest.raises(WaveformError):
+        channel_post.figures(waves, deck)
+
+
+def test_psrr_figures_find_the_beat():
+    time = np.linspace(0, 500e-6, 50001)
+    t_step, window = 250e-6, 100e-6
+    output = np.where(time < t_step, 0.0, GAIN * 300e-6) + 5e-3 * np.sin(2 * np.pi * 10e3 * time)
+    waves = {"time": time, "v(outp)-v(outn)": output}
+    deck = {"fripple": 190e3, "v_ripple": 10e-3, "v_step": 300e-6, "t_step": t_step, "t_window": window}
+    results = psrr_post.figures(waves, deck)
+    assert results["worst_line_khz"] == pytest.approx(10.0)
+    assert results["psrr_db"] == pytest.approx(20 * np.log10(10e-3 * GAIN / 5e-3), abs=0.05)
+
+
+def test_deck_parameters(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("title\n.param t_step=700u v_step = 300u\n.param fripple=10k\n.param fripple=1.1meg\n")
+    found = parameters(deck, ("t_step", "v_step", "fripple"))
+    assert found == pytest.approx({"t_step": 700e-6, "v_step": 300e-6, "fripple": 1.1e6})
+    with pytest.raises(WaveformError):
+        parameters(deck, ("t_enable",))
+    assert value("1.5meg") == 1.5e6
+    with pytest.raises(WaveformError):
+        value("abc")
+
+
+def test_post_scripts_fail_without_records(tmp_path):
+    for module in ("snica.channel_post", "snica.psrr_post"):
+        result = subprocess.run([sys.executable, "-m", module], cwd=".", env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""},
+                                capture_output=True, text=True)
+        assert result.returncode != 0
+        assert " = " not in result.stdout
