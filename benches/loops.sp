@@ -1,0 +1,91 @@
+SNICA loops bench
+
+.include $ROOT/cells/spice/bandpass.spice
+.include $ROOT/cells/spice/lowpass.spice
+
+* Supply and reference
+vsupply vdd 0 {vdd}
+xbias vdd 0 vcm ibfs ibbpp ibbpn iblpp iblpn bias
+
+* First-stage bias diode
+* This kit diode takes the ibfs output until the first stage is added here.
+xmfs ibfs ibfs 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+
+* Follower outputs of the first stage, 3 kOhm each
+vsig sig 0 dc 0.55 ac 0
+xrsig sig bp_in 0 rppd w=0.5e-6 l=5.5e-6 m=1 b=0
+vsigb sigb 0 dc 0.55 ac 0 180
+xrsigb sigb bpb_in 0 rppd w=0.5e-6 l=5.5e-6 m=1 b=0
+
+* Bandpass pair with loop probes
+* Both sides are driven in antiphase because vcm is a high-impedance divider that
+* a one-sided signal would move, unlike the differential signal of the channel.
+xbp_op vdd 0 vcm bp_inn bp_amp ibbpp opamp_bp
+vprobe_bp bp_net bp_amp dc 0 ac 0
+iprobe_bp 0 bp_net dc 0 ac 0
+xbp_rc bp_in bp_net bp_inn 0 bandpass_rc
+xbpb_op vdd 0 vcm bpb_inn bpb_amp ibbpn opamp_bp
+vprobe_bpb bpb_out bpb_amp dc 0 ac 0 180
+iprobe_bpb 0 bpb_out dc 0 ac 0 180
+xbpb_rc bpb_in bpb_out bpb_inn 0 bandpass_rc
+
+* Demodulator held in phase 1
+xdem vdd 0 bp_net bpb_out vdd 0 0 vdd lpf_in lpb_in demodulator
+
+* Low-pass pair with loop probes
+xlpf_op vdd 0 lpf_inp lpf_inn lpf_amp iblpp opamp_lp
+vprobe_lpf lpf_net lpf_amp dc 0 ac 0
+iprobe_lpf 0 lpf_net dc 0 ac 0
+xlpf_rc lpf_in lpf_net lpf_inp lpf_inn vcm 0 lowpass_rc
+xlpb_op vdd 0 lpb_inp lpb_inn lpb_amp iblpn opamp_lp
+vprobe_lpb lpb_out lpb_amp dc 0 ac 0 180
+iprobe_lpb 0 lpb_out dc 0 ac 0 180
+xlpb_rc lpb_in lpb_out lpb_inp lpb_inn vcm 0 lowpass_rc
+
+* Output load, 1 pF and the comparator in reset
+xcload lpf_net 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
+xcloadb lpb_out 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
+xcmp vdd 0 lpf_net lpb_out 0 cmp_out comparator
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Measure the bandpass loop, differential mode
+alter @vprobe_bp[acmag] = 1
+alter @vprobe_bpb[acmag] = 1
+ac dec 40 1k 1g
+wrdata bp_v.txt v(bp_amp) v(bp_net) i(vprobe_bp)
+alter @vprobe_bp[acmag] = 0
+alter @vprobe_bpb[acmag] = 0
+alter @iprobe_bp[acmag] = 1
+alter @iprobe_bpb[acmag] = 1
+ac dec 40 1k 1g
+wrdata bp_i.txt v(bp_amp) v(bp_net) i(vprobe_bp)
+alter @iprobe_bp[acmag] = 0
+alter @iprobe_bpb[acmag] = 0
+
+* Measure the low-pass loop, differential mode
+alter @vprobe_lpf[acmag] = 1
+alter @vprobe_lpb[acmag] = 1
+ac dec 40 100 1g
+wrdata lpf_v.txt v(lpf_amp) v(lpf_net) i(vprobe_lpf)
+alter @vprobe_lpf[acmag] = 0
+alter @vprobe_lpb[acmag] = 0
+alter @iprobe_lpf[acmag] = 1
+alter @iprobe_lpb[acmag] = 1
+ac dec 40 100 1g
+wrdata lpf_i.txt v(lpf_amp) v(lpf_net) i(vprobe_lpf)
+alter @iprobe_lpf[acmag] = 0
+alter @iprobe_lpb[acmag] = 0
+
+* Measure the bandpass response, differential
+alter @vsig[acmag] = 1
+alter @vsigb[acmag] = 1
+ac dec 200 10k 10meg
+wrdata bp_ac.txt v(bp_net) v(sig)
+alter @vsig[acmag] = 0
+alter @vsigb[acmag] = 0
+.endc
+
+.end
