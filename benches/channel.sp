@@ -52,7 +52,8 @@ xb0 c0 l0 vdl 0 sg13g2_buf_1
 xbhalf half lhalf vdl 0 sg13g2_buf_1
 xbstrobe strobe lstrobe vdl 0 sg13g2_buf_1
 
-.tran 20n 800u
+.option klu method=trap
+.tran 100n 800u
 
 .control
 save v(outp) v(outn) v(done) v(strobe) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) i(vdd) i(vref) v(vdd)

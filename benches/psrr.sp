@@ -35,7 +35,8 @@ cload_p outp 0 1p
 cload_n outn 0 1p
 xcmp_load cmp_buffered cmp vdl 0 sg13g2_buf_1
 
-.tran 20n 350u
+.option klu method=trap
+.tran 100n 350u
 
 .control
 save v(outp) v(outn)

@@ -18,7 +18,8 @@ xbandpass_p vdd vss a1p bpp vcm ibbpp bandpass
 xbandpass_n vdd vss a1n bpn vcm ibbpn bandpass
 
 * demodulator and low-pass
-xdemod vdd vss bpp bpn d1 d1b d2 d2b dmp dmn demodulator
+* The outputs cross because the bandpass inverts at its centre frequency.
+xdemod vdd vss bpp bpn d1 d1b d2 d2b dmn dmp demodulator
 xlowpass_p vdd vss dmp outp vcm iblpp lowpass
 xlowpass_n vdd vss dmn outn vcm iblpn lowpass
 
