@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """StrongARM comparator schematic"""
 
+import sys
 from pathlib import Path
 
 from sheet import Sheet
 
-OUTPUT = Path(__file__).resolve().parents[2] / 'cells/xschem/comparator.sch'
+OUTPUT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parents[2] / 'cells/xschem/comparator.sch'
 
 s = Sheet('scripts/schematics/comparator.py')
 for kind, net in [('iopin', 'vdd'), ('iopin', 'vss'), ('ipin', 'inp'), ('ipin', 'inn'), ('ipin', 'clk'), ('opin', 'out')]:

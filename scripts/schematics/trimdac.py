@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Trim DAC schematic"""
 
+import sys
 from pathlib import Path
 
 from sheet import Sheet
 
-OUTPUT = Path(__file__).resolve().parents[2] / 'cells/xschem/trimdac.sch'
+OUTPUT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parents[2] / 'cells/xschem/trimdac.sch'
 
 
 def length(ohms):
