@@ -30,6 +30,11 @@ build/xschem/%.spice: cells/xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# regenerate the leaf schematics
+.PHONY: schematics
+schematics:
+	for script in $(filter-out %/sheet.py,$(wildcard scripts/schematics/*.py)); do $(PYTHON) $$script || exit 1; done
+
 # compile the calibration logic for d_cosim
 rtl: build/rtl/snica_cal.vvp
 

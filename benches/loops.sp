@@ -7,9 +7,24 @@ SNICA loops bench
 vsupply vdd 0 {vdd}
 xbias vdd 0 vcm ibfs ibbpp ibbpn iblpp iblpn bias
 
-* First-stage bias diode
-* This kit diode takes the ibfs output until the first stage is added here.
-xmfs ibfs ibfs 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+* First stage with a probe in its common-mode loop
+vdet det_source 0 dc 0.2
+rdet det_source fs_inp 300k
+cdet fs_inp 0 1p
+vtrim trim_source 0 dc 0.2
+rtrim trim_source fs_inn 300k
+ctrim fs_inn 0 1p
+xfs vdd 0 fs_inp fs_inn fs_outp fs_outn ibfs cmfb_amp cmfb_net first_stage
+vprobe_cmfb cmfb_net cmfb_amp dc 0 ac 0
+iprobe_cmfb 0 cmfb_net dc 0 ac 0
+
+* Bandpass inputs as the first stage's load
+xfs_r1p fs_outp fs_xp 0 rppd w=0.5e-6 l=96e-6 m=1 b=0
+xfs_cap fs_xp vcm cap_cmim w=55.3e-6 l=55.3e-6 m=1
+xfs_cbp fs_xp vcm cap_cmim w=45.1e-6 l=45.1e-6 m=1
+xfs_r1n fs_outn fs_xn 0 rppd w=0.5e-6 l=96e-6 m=1 b=0
+xfs_can fs_xn vcm cap_cmim w=55.3e-6 l=55.3e-6 m=1
+xfs_cbn fs_xn vcm cap_cmim w=45.1e-6 l=45.1e-6 m=1
 
 * Follower outputs of the first stage, 3 kOhm each
 vsig sig 0 dc 0.55 ac 0
@@ -78,6 +93,16 @@ ac dec 40 100 1g
 wrdata lpf_i.txt v(lpf_amp) v(lpf_net) i(vprobe_lpf)
 alter @iprobe_lpf[acmag] = 0
 alter @iprobe_lpb[acmag] = 0
+
+* Measure the first stage's common-mode loop
+alter @vprobe_cmfb[acmag] = 1
+ac dec 40 100 1g
+wrdata cmfb_v.txt v(cmfb_amp) v(cmfb_net) i(vprobe_cmfb)
+alter @vprobe_cmfb[acmag] = 0
+alter @iprobe_cmfb[acmag] = 1
+ac dec 40 100 1g
+wrdata cmfb_i.txt v(cmfb_amp) v(cmfb_net) i(vprobe_cmfb)
+alter @iprobe_cmfb[acmag] = 0
 
 * Measure the bandpass response, differential
 alter @vsig[acmag] = 1

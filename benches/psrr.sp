@@ -35,7 +35,7 @@ cload_p outp 0 1p
 cload_n outn 0 1p
 xcmp_load cmp_buffered cmp vdl 0 sg13g2_buf_1
 
-.option klu method=trap
+.option klu
 .tran 100n 350u
 
 .control

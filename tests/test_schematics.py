@@ -9,7 +9,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 
-@pytest.mark.parametrize("cell", ["trimdac", "comparator"])
+CELLS = ["bias", "clkgen", "modulator", "first_stage", "opamp_bp", "opamp_lp", "demodulator", "trimdac", "comparator"]
+
+
+@pytest.mark.parametrize("cell", CELLS)
 def test_generated_schematic_is_current(tmp_path, cell):
     print(f"regenerating {cell}")
     output = tmp_path / f"{cell}.sch"
