@@ -5,8 +5,10 @@ SNICA channel, calibration then a 300 uV step
 .include $ROOT/cells/spice/lowpass.spice
 .include $ROOT/cells/spice/snica.spice
 
-.param t_ramp=10u t_reset=20u t_enable=110u t_step=700u
-.param v_step=300u v_ref=0.5 t_demod=0
+.param t_ramp=10u t_reset=20u t_enable=110u t_step=740u
+* The demodulator delay is the same at every corner. It centres the phase error between
+* the slow corner, where the chain lags by about 60 degrees, and the fast one, which leads.
+.param v_step=300u v_ref=0.5 t_demod=250n
 
 * supplies and reference
 vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
@@ -34,7 +36,9 @@ cload_n outn 0 1p
 vrst rst_source 0 pwl(0 0 {t_reset} 0 {t_reset + 2n} {vdd})
 ven en_source 0 pwl(0 0 {t_enable} 0 {t_enable + 2n} {vdd})
 xcmp_load cmp_buffered cmp vdl 0 sg13g2_buf_1
-.model to_logic adc_bridge(in_low=0.4 in_high=0.8 rise_delay=1p fall_delay=1p)
+* One threshold for the logic inputs: a band between two thresholds feeds Icarus unknown
+* states on every clock edge, and the calibration then never starts.
+.model to_logic adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
 .model from_logic dac_bridge(out_low=0 out_high=1.2 t_rise=1n t_fall=1n)
 .model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/snica_cal.vvp"]
 abridge_in [ckm rst_source en_source cmp_buffered] [d_clk d_rst d_en d_cmp] to_logic
@@ -53,7 +57,7 @@ xbhalf half lhalf vdl 0 sg13g2_buf_1
 xbstrobe strobe lstrobe vdl 0 sg13g2_buf_1
 
 .option klu
-.tran 100n 800u
+.tran 100n 840u
 
 .control
 save v(outp) v(outn) v(done) v(strobe) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) i(vdd) i(vref) v(vdd)

@@ -5,7 +5,8 @@ SNICA supply rejection, 10 mV supply sine
 .include $ROOT/cells/spice/lowpass.spice
 .include $ROOT/cells/spice/snica.spice
 
-.param fripple=10k v_ripple=10m v_step=300u v_ref=0.5 t_demod=0
+* The demodulator delay is the channel bench's, the same at every corner.
+.param fripple=10k v_ripple=10m v_step=300u v_ref=0.5 t_demod=250n
 .param t_step=200u t_window=100u
 
 * rippled supply, clean logic supply and reference

@@ -60,3 +60,41 @@ First review
      - Margin
      - Quote the match at the typical corner only, and size the trim range for the untrimmed offset with a 9 % mismatch.
      - ``channel`` prints ``offset_before_uv`` at every corner and sample (row ``offset_untrimmed``).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A1 also amplifies its own DC offset by about 70, and at 1.08 V its outputs swing only about +-0.2 V. An input offset of 1.5 mV sigma would clip one side at 3 sigma and cost gain, while the gain row runs without mismatch.
+     - Gain on silicon
+     - None needed so far. A scratch run of ``first_stage`` over ten mismatch seeds at the typical corner gave 44 mV rms at its outputs (87 mV worst), against a swing of +-0.232 V at the slow, cold corner.
+     - Project row ``gain_mismatch`` holds ``channel.gain_db`` of the mismatch runs to 54 to 63 dB at every corner.
+   * - 2
+     - Only bits 1 and 0 are voted. With 15 uV rms per strobe, a wrong MSB decision near a multiple of four codes ends the search 35 uV off, and later bits can't correct it.
+     - Offset on silicon
+     - Still open. A voted re-trial two codes below after bit 2, and a gate on the noisy model run, are planned.
+     - Listed in ``signoff/pending`` as ``revote-upper-bits``.
+   * - 3
+     - The cooled trim path's amplifier offset appears at the trim node ahead of the modulator, and 1.44 mV of it uses up the whole trim range.
+     - Offset, with the cooled trim path
+     - The cooled trim path is not built yet. Its amplifier must be chopped or auto-zeroed, with its offset and charge injection at 3 sigma inside +-1.28 mV.
+     - Listed in ``signoff/pending`` as ``cooled-trim``.
+   * - 4
+     - The psrr runs have no mismatch, so matched halves cancel ripple that a real part passes (about 45 dB with 1 % mismatch in A1's sources).
+     - The bench passes a failing design
+     - Still open. A mismatched psrr run needs a calibrated trim code, or its output saturates.
+     - Listed in ``signoff/pending`` as ``psrr-mismatch``.
+   * - 5
+     - The plan did not say what a falling ``enable`` does. Read as a level, it would drop the trim after every power-up, and a short pulse would never finish.
+     - Offset in use
+     - A rising edge of ``enable`` starts a calibration from code 64. A falling edge neither stops it nor changes ``code`` or ``done``.
+     - The logic test in ``make test`` runs a one-period pulse and an early fall, and checks the code and ``done`` after ``enable`` falls.
