@@ -56,8 +56,10 @@ xb0 c0 l0 vdl 0 sg13g2_buf_1
 xbhalf half lhalf vdl 0 sg13g2_buf_1
 xbstrobe strobe lstrobe vdl 0 sg13g2_buf_1
 
+* Cap the step at 25 ns: without it the solver fails at demodulator clock edges at the
+* slow corner with "timestep too small".
 .option klu
-.tran 100n 840u
+.tran 100n 840u 0 25n
 
 .control
 save v(outp) v(outn) v(done) v(strobe) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) i(vdd) i(vref) v(vdd)

@@ -36,8 +36,10 @@ cload_p outp 0 1p
 cload_n outn 0 1p
 xcmp_load cmp_buffered cmp vdl 0 sg13g2_buf_1
 
+* Cap the step at 25 ns: without it the solver fails at demodulator clock edges at the
+* slow corner with "timestep too small".
 .option klu
-.tran 100n 350u
+.tran 100n 350u 0 25n
 
 .control
 save v(outp) v(outn)
