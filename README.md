@@ -12,17 +12,35 @@ SNICA is a one-channel chopper readout for antenna-coupled NMOS terahertz detect
  vref->[7-bit string DAC, half-step, attenuator] <--code, half-- cal logic <--cmp-- StrongARM
 ```
 
-The detector signal is modulated to 200 kHz, amplified by a resistively degenerated PMOS first stage and by a multiple-feedback bandpass on each side, demodulated and low-pass filtered. The bandpass in place of broadband gain is what sets this design apart: its low Q holds gain and phase while the RC product spreads over corners, and it rejects the first stage's flicker noise and offset. A 7-bit trim DAC on the second modulator input removes the residual offset at every power-up, under a binary-search calibration that reads the output sign with a StrongARM comparator.
+The detector signal is modulated to 200 kHz, amplified by a resistively degenerated PMOS first stage and by a multiple-feedback bandpass on each side, demodulated and low-pass filtered. A selective bandpass in place of broadband gain is what sets this design apart: its low Q (about 2.1) holds gain and phase while the RC product spreads over corners. A 7-bit trim DAC on the second modulator input removes the residual offset at every power-up, under a binary-search calibration that reads the output sign with a StrongARM comparator.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/snica.toml` on this machine (8 cores) on 2026-12-22 at 22:21 UTC, all from the schematic netlists, since nothing is drawn yet. The channel bench runs the whole channel with every analog block as transistors and the calibration logic as RTL. In that run two of the four channel runs at the slow corner and one psrr run at the slow corner stopped with `timestep too small`. The benches were then given a 25 ns step limit, and the CI run repeats every row.
+
+| Row | Limit | typ | slow | fast | Status |
+|---|---|---|---|---|---|
+| Channel gain at 300 uV (dB) | 54 to 63 | 61.1 | 55.8 | 56.6 | met |
+| Gain of the mismatch runs (dB) | 54 to 63 | 61.0 to 61.2 | 55.7 | 56.6 to 56.7 | met where the runs finished |
+| Offset after trim (uV), 3 samples | +-30 | -4.5, -2.6, 10.6 | -4.5 | -3.5, -0.4, 5.5 | met where the runs finished |
+| Offset before trim (uV), 3 samples | reported | -4.2, -2.5, 10.7 | -4.6 | -3.2, -0.2, 26.0 | reported |
+| Calibration done after enable (us) | at most 600 | 550 | | | met |
+| Power (uW) | at most 350 | 295 | 195 | 473 | met at typ, the only corner of the row |
+| Input noise at 200 kHz (nV/rtHz) | at most 40 | 78.2 | 76.2 | | missed, first attempt |
+| Supply rejection, worst line (dB) | at least 60 | 118.4 | 92.5 | 95.3 | met, without mismatch |
+| Bandpass loop gain at 200 kHz | at least 10 | 17.2 | 16.4 | 27.9 | met |
+| Bandpass, low-pass, CMFB phase margin (deg) | at least 45 | 109, 80, 63 | 108, 80, 65 | 110, 79, 60 | met |
+| Start-up after the supply ramp (us) | at most 100 | 0.08 | 0.08 | 0 | met |
+| Comparator offset sigma, 20 samples (mV) | at most 5 (design 2.5) | 1.71 | 1.57 | 1.96 | met |
+| Settling of the 300 uV step to 1 % (us) | | 58.5 | 65.5 | 45.9 | |
+
+The noise row is the passive trim path's first attempt. Its own 300 kOhm gives about 70 nV/rtHz, so the row is out of reach with it, and the amplifier alone gives 34.6 nV/rtHz (`amplifier_nv`). The model, the logic's bench and flow, the layout, the datasheet and the planted faults are not built yet. `signoff/pending` lists each of them, and CI prints it.
 
 ## Getting started
 
-The machine needs the tools of the project's machine image on `PATH` (ngspice 45 with d_cosim and Icarus support, xschem, Icarus Verilog, Yosys, Magic, Netgen) and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command that judges every row of the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
+The machine needs the tools of the project's machine image on `PATH` (ngspice 45 with d_cosim and Icarus support, xschem, Icarus Verilog) and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command that holds every figure to the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and it is not a sign-off.
 
-These two commands do all the set-up on a fresh machine. The first runs the whole channel at the typical corner, from power-up through calibration to a 300 uV detector step, and prints its gain and settling time. The second installs the Python packages and runs the tests.
+These two commands do all the set-up on a fresh machine. The first builds the netlists and the logic and runs the whole channel at the typical corner, from power-up through calibration to a 300 uV detector step, and prints its gain and settling time. The second installs the Python packages and runs the tests.
 
 ```
 make sim CORNER=typ
@@ -39,19 +57,40 @@ Other targets:
 | `make loops CORNER=slow` | Loop gain, phase margins and bandpass Q |
 | `make startup CORNER=fast` | Bias and first-stage start-up after 10 us and 1 ms supply ramps |
 | `make comparator CORNER=typ` | Comparator offset over 20 mismatch samples |
+| `make schematics` | Regenerates the leaf schematics from `scripts/schematics` |
 | `make signoff` | The whole sign-off run, as CI runs it |
 
-CI runs `.ci/run`, which installs what it needs, builds the netlists and the logic, runs `make test`, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`.
+CI runs `.ci/run`. It installs what it needs, builds the netlists and the logic, runs `make test`, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`.
+
+## Design
+
+The leaf cells are xschem schematics in `cells/xschem`, each written by a script in `scripts/schematics`, and the levels above them are SPICE in `cells/spice`. The calibration logic `snica_cal` (`rtl/snica_cal.sv`) runs from `ckm` and holds code 64 from reset. A rising edge of `enable` starts a calibration from code 64, and a falling edge neither stops it nor changes `code` or `done`. Each trial is made with `half` high, so that the kept code rounds. Bits 6 to 4 get 16 periods, bits 3 and 2 get 12, and bits 1 and 0 are decided by a majority of five strobes. `done` rises 108 periods after the start (550 us after `enable` with its synchroniser).
+
+| Port | Direction | Function |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.2 V supply and ground |
+| `det` | input | Detector node |
+| `vdr` | output | Detector return and trim zero, about 0.2 V |
+| `vref` | input | DAC reference, 0.5 V |
+| `ckm`, `ckd` | input | 200 kHz modulator and demodulator clocks |
+| `c0` to `c6`, `half`, `strobe` | input | Trim code, half-step and comparator clock from the logic |
+| `cmp` | output | Comparator decision, high when `outp` > `outn` |
+| `outp`, `outn` | output | Differential DC output, common mode `vcm` |
+
+In the channel bench the logic runs as RTL in Icarus through d_cosim, and its outputs enter the channel through kit buffers. The demodulator clock is delayed by 250 ns against the modulator clock, the same at every corner. ngspice transients are noiseless, so the offset figures of the channel bench carry no noise. The noise figure is an estimate from `.noise` with the choppers held in one phase, at 200 kHz and referred to the detector source, up to the bandpass outputs.
+
+The design notes in `doc/notes` record each failure met while building the blocks, with its cause and fix. `doc/design_review.rst` holds the review of the plan and the test or run that covers each finding.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/xschem` | Leaf cells as xschem schematics |
-| `cells/spice` | Hand-written SPICE levels above the leaves (`core`, `bandpass`, `lowpass`, `snica`) |
-| `rtl` | Calibration logic `snica_cal` in SystemVerilog |
-| `benches` | ngspice testbenches, one per bench of the sign-off configuration |
-| `snica` | Python measurement code used by the benches' post steps |
+| `cells/spice` | SPICE levels above the leaves (`core`, `bandpass`, `lowpass`, `snica`) |
+| `scripts/schematics` | Generators of the leaf schematics |
+| `rtl` | Calibration logic |
+| `benches` | ngspice testbenches, one for each bench of the sign-off configuration |
+| `snica` | Python measurement code for the benches' post steps |
 | `tests` | pytest checks and the logic test |
 | `signoff` | Sign-off configuration, the locked limits and the pending list |
 | `doc` | Design review and design notes |
