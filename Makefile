@@ -33,7 +33,7 @@ build/xschem/%.spice: cells/xschem/%.sch
 # regenerate the leaf schematics
 .PHONY: schematics
 schematics:
-	for script in $(filter-out %/sheet.py,$(wildcard scripts/schematics/*.py)); do $(PYTHON) $$script || exit 1; done
+	for script in $(filter-out %/sheet.py %/miller.py,$(wildcard scripts/schematics/*.py)); do $(PYTHON) $$script || exit 1; done
 
 # compile the calibration logic for d_cosim
 rtl: build/rtl/snica_cal.vvp
