@@ -1,29 +1,19 @@
 """Start-up settling of bias and first-stage common mode."""
 import numpy as np
 
+from snica.wave import read_wrdata
+
 COLUMNS = ["time", "i(vddb)", "v(outp)", "v(outn)", "v(xcore.xa1.mid)", "v(xcore.xa1.vref)"]
 
 
 def load_wrdata(path):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
-    with open(path) as handle:
-        header = handle.readline().split()
-        if header != COLUMNS:
-            raise ValueError(f"{path}: unexpected columns {header}")
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if len(fields) != len(COLUMNS):
-                raise ValueError(f"{path}:{number}: expected {len(COLUMNS)} fields, got {len(fields)}")
-            rows.append([float(field) for field in fields])
-    data = np.array(rows)
-    if len(data) < 10:
-        raise ValueError(f"{path}: only {len(data)} samples")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: values that are not finite")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise ValueError(f"{path}: time runs backwards")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    """Read the start-up record and check its columns."""
+    waves = read_wrdata(path)
+    if list(waves) != COLUMNS:
+        raise ValueError(f"{path}: unexpected columns {list(waves)}")
+    if len(waves["time"]) < 10:
+        raise ValueError(f"{path}: only {len(waves['time'])} samples")
+    return waves
 
 
 def settle_time(time, value, start, tolerance=0.02, window=10e-6, hold=3):

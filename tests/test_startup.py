@@ -113,7 +113,7 @@ def test_load_rejects_garbled_files(tmp_path):
     text.write_text(good.read_text().replace("e-06", "x-06", 1))
     with pytest.raises(ValueError):
         startup.load_wrdata(text)
-    with pytest.raises(OSError):
+    with pytest.raises(ValueError):
         startup.load_wrdata(tmp_path / "missing.txt")
 
 
