@@ -36,6 +36,23 @@ Figures from `signoff run signoff/snica.toml` on this machine (8 cores) on 2026-
 
 The noise row is the passive trim path's first attempt. Its own 300 kOhm gives about 70 nV/rtHz, so the row is out of reach with it, and the amplifier alone gives 34.6 nV/rtHz (`amplifier_nv`). The model, the logic's bench and flow, the layout, the datasheet and the planted faults are not built yet. `signoff/pending` lists each of them, and CI prints it.
 
+## CPU time
+
+These times were measured on this machine (8 cores) on 2026-12-22. A single ngspice run uses one core.
+
+| Bench | Runs in CI | One run at typ | Against the plan |
+|---|---|---|---|
+| `channel` | 3 plain, 9 mismatch | about 9 min alone (`signoff sim`, 0.8 ms), about 15 min when eight run together | 8 min planned |
+| `psrr` | 9 | about 3 min for 0.35 ms, eight together | 4 min planned |
+| `noise` | 2 | 16 s | short |
+| `loops` | 3 | about 4 s | short |
+| `startup` | 3 | about 30 s | short |
+| `comparator` | 60 (20 samples at each corner) | about 1.3 s a sample | short |
+
+The whole sign-off run took 27.8 minutes of wall time and 181 CPU minutes at 22:21 UTC, against the plan's 30 minutes on 8 cores. On 2 cores the same work would take at least 90 minutes, which was not measured and is close to the plan's bound of 100.
+
+A channel run takes more than the planned 8 CPU minutes. Almost all of it is device evaluation (the PSP transistors and the rppd resistors through OSDI), which took about 88 % of a 14 us scratch run. The trim DAC, with its 254 tree switches and 153 string and attenuator resistors, takes about half of that evaluation time although it only switches at code changes. A 0.84 ms run has about 53,000 time points, most of them at the clock edges. The first cut of the clock generator had six kit delay cells in each feedback path, which made a channel run about four times longer (see `doc/notes/clock_generator_cost.md`).
+
 ## Getting started
 
 The machine needs the tools of the project's machine image on `PATH` (ngspice 45 with d_cosim and Icarus support, xschem, Icarus Verilog) and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command that holds every figure to the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and it is not a sign-off.
