@@ -94,7 +94,7 @@ The leaf cells are xschem schematics in `cells/xschem`, each written by a script
 | `cmp` | output | Comparator decision, high when `outp` > `outn` |
 | `outp`, `outn` | output | Differential DC output, common mode `vcm` |
 
-In the channel bench the logic runs as RTL in Icarus through d_cosim, and its outputs enter the channel through kit buffers. The demodulator clock is delayed by 250 ns against the modulator clock, the same at every corner. ngspice transients are noiseless, so the offset figures of the channel bench carry no noise. The noise figure is an estimate from `.noise` with the choppers held in one phase, at 200 kHz and referred to the detector source, up to the bandpass outputs.
+In the channel bench the logic runs as RTL in Icarus through d_cosim, and its outputs enter the channel through kit buffers. The demodulator clock is delayed by 250 ns against the modulator clock, the same at every corner. ngspice transients are noiseless, so the offset figures of the channel bench carry no noise. The noise figure is an estimate from `.noise` with the choppers held in one phase, at 200 kHz and referred to the detector source, up to the bandpass outputs. The rppd resistors do make noise there: the difference between `input_nv` (78.2 nV/rtHz at typ) and `amplifier_nv` (34.6) is 70 nV/rtHz, the thermal noise of the trim path's 300 kOhm.
 
 The design notes in `doc/notes` record each failure met while building the blocks, with its cause and fix. `doc/design_review.rst` holds the review of the plan and the test or run that covers each finding.
 
