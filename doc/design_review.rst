@@ -29,7 +29,7 @@ First review
      - A plain binary search truncates, so the residual lies between 0 and 20 uV, and with the comparator offset the worst case reaches 31 to 35 uV.
      - Misses ``offset_trimmed``
      - Every trial is made half an LSB low (``half``), released at ``done``, so the code rounds. The comparator is designed for a 2.5 mV sigma.
-     - The logic test in ``make test`` sets offsets 0.1 LSB on each side of code thresholds in both signs. Row ``offset_trimmed``. A project row on ``comparator.offset_mv`` at 2.5 mV is not written yet.
+     - The logic test in ``make test`` sets offsets 0.1 LSB on each side of code thresholds in both signs. Row ``offset_trimmed``. Project row ``comparator_design`` holds the offset sigma of ``comparator`` to 2.5 mV.
    * - 4
      - A register reset to code 0 saturates the output during the wait, and the MSB trial then overshoots at the slow corner, losing the MSB for offsets of 10 to 19 uV.
      - Misses ``offset_trimmed`` at the slow corner

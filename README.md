@@ -16,25 +16,26 @@ The detector signal is modulated to 200 kHz, amplified by a resistively degenera
 
 ## Results
 
-Figures from `signoff run signoff/snica.toml` on this machine (8 cores) on 2026-12-22 at 22:21 UTC, all from the schematic netlists, since nothing is drawn yet. The channel bench runs the whole channel with every analog block as transistors and the calibration logic as RTL. In that run two of the four channel runs at the slow corner and one psrr run at the slow corner stopped with `timestep too small`. The benches were then given a 25 ns step limit, and the CI run repeats every row.
+Figures from `.ci/run` on a fresh clone of commit 3aba250 on this machine (8 cores) on 2026-12-22, all from the schematic netlists, since nothing is drawn yet. The channel bench runs the whole channel with every analog block as transistors and the calibration logic as RTL. The offset rows use three fixed-seed mismatch samples at each corner, and the gain rows also hold the plain run.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| Channel gain at 300 uV (dB) | 54 to 63 | 61.1 | 55.8 | 56.6 | met |
-| Gain of the mismatch runs (dB) | 54 to 63 | 61.0 to 61.2 | 55.7 | 56.6 to 56.7 | met where the runs finished |
-| Offset after trim (uV), 3 samples | +-30 | -4.5, -2.6, 10.6 | -4.5 | -3.5, -0.4, 5.5 | met where the runs finished |
-| Offset before trim (uV), 3 samples | reported | -4.2, -2.5, 10.7 | -4.6 | -3.2, -0.2, 26.0 | reported |
-| Calibration done after enable (us) | at most 600 | 550 | | | met |
-| Power (uW) | at most 350 | 295 | 195 | 473 | met at typ, the only corner of the row |
+| Channel gain at 300 uV (dB) | 54 to 63 | 61.1 | 55.9 | 56.5 | met |
+| Gain of the mismatch runs (dB) | 54 to 63 | 61.0 to 61.2 | 55.8 to 56.0 | 56.4 to 56.5 | met |
+| Offset after trim (uV), 3 samples | +-30 | -4.6, -2.7, 10.6 | 12.1, -4.5, -2.3 | -3.8, -0.6, 5.9 | met |
+| Offset before trim (uV), 3 samples | reported | -4.3, -2.5, 10.7 | -7.9, -4.6, 18.0 | -3.4, -0.4, 26.3 | reported |
+| Trim code, 3 samples | | 64, 64, 64 | 63, 64, 65 | 64, 64, 65 | |
+| Calibration done after enable (us) | at most 600 | 550 | 550 | 550 | met |
+| Power (uW) | at most 350 at typ | 295 | 195 | 473 | met |
 | Input noise at 200 kHz (nV/rtHz) | at most 40 | 78.2 | 76.2 | | missed, first attempt |
 | Supply rejection, worst line (dB) | at least 60 | 118.4 | 92.5 | 95.3 | met, without mismatch |
 | Bandpass loop gain at 200 kHz | at least 10 | 17.2 | 16.4 | 27.9 | met |
-| Bandpass, low-pass, CMFB phase margin (deg) | at least 45 | 109, 80, 63 | 108, 80, 65 | 110, 79, 60 | met |
+| Phase margin, bandpass, low-pass, CMFB (deg) | at least 45 | 109, 80, 63 | 108, 80, 65 | 110, 79, 60 | met |
 | Start-up after the supply ramp (us) | at most 100 | 0.08 | 0.08 | 0 | met |
 | Comparator offset sigma, 20 samples (mV) | at most 5 (design 2.5) | 1.71 | 1.57 | 1.96 | met |
-| Settling of the 300 uV step to 1 % (us) | | 58.5 | 65.5 | 45.9 | |
+| Settling of the 300 uV step to 1 % (us) | | 58.5 | 65.6 | 45.8 | |
 
-The noise row is the passive trim path's first attempt. Its own 300 kOhm gives about 70 nV/rtHz, so the row is out of reach with it, and the amplifier alone gives 34.6 nV/rtHz (`amplifier_nv`). The model, the logic's bench and flow, the layout, the datasheet and the planted faults are not built yet. `signoff/pending` lists each of them, and CI prints it.
+The bandpass Q is 2.09, 2.08 and 2.10 at the three corners (`loops`). The last line of that run was `SIGNOFF OPEN`: every failure is on the pending list, and the design is not signed off. The noise row is the passive trim path's first attempt. Its own 300 kOhm gives about 70 nV/rtHz, so the row is out of reach with it, and the amplifier alone gives 34.6 nV/rtHz (`amplifier_nv`). The model, the logic's bench and flow, the layout, the datasheet and the planted faults are not built yet. `signoff/pending` lists each of them, and CI prints it.
 
 ## CPU time
 
@@ -42,14 +43,14 @@ These times were measured on this machine (8 cores) on 2026-12-22. A single ngsp
 
 | Bench | Runs in CI | One run at typ | Against the plan |
 |---|---|---|---|
-| `channel` | 3 plain, 9 mismatch | about 9 min alone (`signoff sim`, 0.8 ms), about 15 min when eight run together | 8 min planned |
+| `channel` | 3 plain, 9 mismatch | about 9 min alone (`signoff sim`, 0.8 ms), about 15 min when eight run together (0.84 ms) | 8 min planned |
 | `psrr` | 9 | about 3 min for 0.35 ms, eight together | 4 min planned |
 | `noise` | 2 | 16 s | short |
 | `loops` | 3 | about 4 s | short |
 | `startup` | 3 | about 30 s | short |
 | `comparator` | 60 (20 samples at each corner) | about 1.3 s a sample | short |
 
-The whole sign-off run took 27.8 minutes of wall time and 181 CPU minutes at 22:21 UTC, against the plan's 30 minutes on 8 cores. On 2 cores the same work would take at least 90 minutes, which was not measured and is close to the plan's bound of 100.
+The whole of `.ci/run` on a fresh clone took 31.7 minutes, of which `signoff run` took 31.6, against the plan's 30 minutes on 8 cores. An earlier sign-off run without the 25 ns step limit of the channel and psrr benches used 181 CPU minutes in 27.8 minutes. On 2 cores the same work would take about 100 minutes or more. That was not measured, and it leaves little room under the 120 minutes that a CI run may take.
 
 A channel run takes more than the planned 8 CPU minutes. Almost all of it is device evaluation (the PSP transistors and the rppd resistors through OSDI), which took about 88 % of a 14 us scratch run. The trim DAC, with its 254 tree switches and 153 string and attenuator resistors, takes about half of that evaluation time although it only switches at code changes. A 0.84 ms run has about 53,000 time points, most of them at the clock edges. The first cut of the clock generator had six kit delay cells in each feedback path, which made a channel run about four times longer (see `doc/notes/clock_generator_cost.md`).
 
