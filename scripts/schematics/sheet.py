@@ -60,13 +60,16 @@ class Sheet:
             self.mos(kind, f'{name}_{unit}', *self.place(), d, g, s, b, w, l,
                      note=note if unit == 0 else 'unit of the array')
 
-    def res(self, name, x, y, p, m, w, l, note=''):
-        self.lines.append(f'C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 '
-                          f'{{name={name} w={w} l={l} model=rppd body=vss spiceprefix=X b=0 m=1}}')
-        self.label(x, y - 30, p, False)
-        self.label(x, y + 30, m, False)
+    def two_terminal(self, symbol, attributes, x, y, top, bottom, note):
+        self.lines.append(f'C {{{symbol}}} {x} {y} 0 0 {{{attributes}}}')
+        self.label(x, y - 30, top, False)
+        self.label(x, y + 30, bottom, False)
         if note:
             self.text(x + 20, y - 40, note)
+
+    def res(self, name, x, y, p, m, w, l, note=''):
+        self.two_terminal('sg13g2_pr/rppd.sym', f'name={name} w={w} l={l} model=rppd body=vss spiceprefix=X b=0 m=1',
+                          x, y, p, m, note)
 
     def chain(self, name, first, last, count, w, l, note, middle):
         nets = [first] + [f'{middle}{i}' for i in range(1, count)] + [last]
@@ -74,12 +77,8 @@ class Sheet:
             self.res(f'{name}{i}', *self.place(), nets[i], nets[i + 1], w, l, note if i == 0 else 'series unit')
 
     def cap(self, name, x, y, top, bottom, w, l, note=''):
-        self.lines.append(f'C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 '
-                          f'{{name={name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X}}')
-        self.label(x, y - 30, top, False)
-        self.label(x, y + 30, bottom, False)
-        if note:
-            self.text(x + 20, y - 40, note)
+        self.two_terminal('sg13g2_pr/cap_cmim.sym', f'name={name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X',
+                          x, y, top, bottom, note)
 
     def cell(self, kind, name, x, y, pins, note=''):
         self.lines.append(f'C {{sg13g2_stdcells/sg13g2_{kind}.sym}} {x} {y} 0 0 '
