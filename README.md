@@ -50,7 +50,7 @@ These times were measured on this machine (8 cores) on 2026-12-22. A single ngsp
 | `startup` | 3 | about 30 s | short |
 | `comparator` | 60 (20 samples at each corner) | about 1.3 s a sample | short |
 
-The whole of `.ci/run` on a fresh clone took 31.7 minutes, of which `signoff run` took 31.6, against the plan's 30 minutes on 8 cores. An earlier sign-off run without the 25 ns step limit of the channel and psrr benches used 181 CPU minutes in 27.8 minutes. On 2 cores the same work would take about 100 minutes or more. That was not measured, and it leaves little room under the 120 minutes that a CI run may take.
+The whole of `.ci/run` on a fresh clone took 31.7 minutes at commit 3aba250 and 36.2 minutes at commit ca204fa, almost all of it in `signoff run`, against the plan's 30 minutes on 8 cores. Both runs gave the same table of figures. An earlier sign-off run without the 25 ns step limit of the channel and psrr benches used 181 CPU minutes in 27.8 minutes. On 2 cores the same work would take about 100 minutes or more. That was not measured, and it leaves little room under the 120 minutes that a CI run may take.
 
 A channel run takes more than the planned 8 CPU minutes. Almost all of it is device evaluation (the PSP transistors and the rppd resistors through OSDI), which took about 88 % of a 14 us scratch run. The trim DAC, with its 254 tree switches and 153 string and attenuator resistors, takes about half of that evaluation time although it only switches at code changes. A 0.84 ms run has about 53,000 time points, most of them at the clock edges. The first cut of the clock generator had six kit delay cells in each feedback path, which made a channel run about four times longer (see `doc/notes/clock_generator_cost.md`).
 
