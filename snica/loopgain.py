@@ -1,46 +1,30 @@
 """Loop gain and filter response"""
 
 import math
-from pathlib import Path
 
 import numpy as np
 
+from snica.wave import WaveformError, read_table
 
-class DataError(ValueError):
-    """AC data that is missing, garbled or unusable."""
+# AC data that is missing, garbled or unusable
+DataError = WaveformError
 
 
 def read_wrdata(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+    """Read an AC `wrdata` file written with wr_singlescale and wr_vecnames.
 
     Returns the frequency array and a dict of complex vectors by name.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise DataError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise DataError(f"{path}: fewer than two data rows")
+    header, rows = read_table(path, ("frequency",))
 
-    # Parse the header
-    header = lines[0]
-    if header[0] != "frequency" or len(header) < 3 or (len(header) - 1) % 2:
+    # Pair real and imaginary columns
+    if len(header) < 3 or (len(header) - 1) % 2:
         raise DataError(f"{path}: header is not frequency and real, imaginary pairs")
     names = header[1::2]
     if names != header[2::2]:
         raise DataError(f"{path}: header columns do not pair up")
     if len(set(names)) != len(names):
         raise DataError(f"{path}: repeated vector name")
-
-    # Parse the rows
-    try:
-        rows = np.array([[float(x) for x in row] for row in lines[1:]])
-    except ValueError as err:
-        raise DataError(f"{path}: unparsed value ({err})") from None
-    if rows.ndim != 2 or rows.shape[1] != len(header):
-        raise DataError(f"{path}: rows do not match the header")
-    if not np.all(np.isfinite(rows)):
-        raise DataError(f"{path}: non-finite value")
 
     freq = rows[:, 0]
     if freq[0] <= 0 or np.any(np.diff(freq) <= 0):

@@ -9,11 +9,11 @@ class WaveformError(ValueError):
     """A waveform file is missing, empty or garbled."""
 
 
-def read_wrdata(path):
-    """Read a `wrdata` file written with wr_singlescale and wr_vecnames.
+def read_table(path, scales):
+    """Read the header and rows of a `wrdata` file written with wr_vecnames.
 
-    Returns a dict of column name to numpy array, with the scale under "time"
-    or "frequency".
+    The first column must be one of the given scales. Returns the header names
+    and the rows as one array.
     """
     path = Path(path)
     if not path.is_file():
@@ -24,7 +24,7 @@ def read_wrdata(path):
         raise WaveformError(f"{path}: empty waveform file")
 
     names = lines[0].split()
-    if not names or names[0] not in ("time", "frequency"):
+    if not names or names[0] not in scales:
         raise WaveformError(f"{path}: first line is not a vector header")
 
     rows = []
@@ -45,10 +45,18 @@ def read_wrdata(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: non-finite values")
-    scale = data[:, 0]
-    if np.any(np.diff(scale) < 0):
-        raise WaveformError(f"{path}: scale is not monotonic")
+    return names, data
 
+
+def read_wrdata(path):
+    """Read a `wrdata` file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of column name to numpy array, with the scale under "time"
+    or "frequency".
+    """
+    names, data = read_table(path, ("time", "frequency"))
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise WaveformError(f"{path}: scale is not monotonic")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
