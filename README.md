@@ -39,16 +39,16 @@ The bandpass Q is 2.09, 2.08 and 2.10 at the three corners (`loops`). The last l
 
 ## CPU time
 
-These times were measured on this machine (8 cores) on 2026-12-22. A single ngspice run uses one core.
+These times were measured on this machine (8 cores) on 2026-12-22. A single ngspice run uses one core. The channel time alone comes from `signoff sim signoff/snica.toml channel --corner typ` with the machine lightly loaded; the other times are wall times of single runs in the sign-off run at 22:21 UTC, where eight ran together, except loops, startup and comparator, which come from single `signoff sim` runs while designing.
 
 | Bench | Runs in CI | One run at typ | Against the plan |
 |---|---|---|---|
-| `channel` | 3 plain, 9 mismatch | about 9 min alone (`signoff sim`, 0.8 ms), about 15 min when eight run together (0.84 ms) | 8 min planned |
-| `psrr` | 9 | about 3 min for 0.35 ms, eight together | 4 min planned |
+| `channel` | 3 plain, 9 mismatch | about 9 min alone (0.8 ms), about 15 min when eight run together (0.84 ms) | 8 min planned |
+| `psrr` | 9 | about 3 min for 0.35 ms | 4 min planned |
 | `noise` | 2 | 16 s | short |
 | `loops` | 3 | about 4 s | short |
 | `startup` | 3 | about 30 s | short |
-| `comparator` | 60 (20 samples at each corner) | about 1.3 s a sample | short |
+| `comparator` | 60 (20 samples at each corner) | about 1.3 s a sample (26 s for 20) | short |
 
 The whole of `.ci/run` on a fresh clone took 31.7 minutes at commit 3aba250 and 36.2 minutes at commit ca204fa, almost all of it in `signoff run`, against the plan's 30 minutes on 8 cores. Both runs gave the same table of figures. An earlier sign-off run without the 25 ns step limit of the channel and psrr benches used 181 CPU minutes in 27.8 minutes. On 2 cores the same work would take about 100 minutes or more. That was not measured, and it leaves little room under the 120 minutes that a CI run may take.
 

@@ -6,7 +6,7 @@ Two of the four channel runs at the slow corner (mismatch samples 1 and 3) and t
 
 ## Cause
 
-The cause was not isolated. The runs had no limit on the time step other than the one ngspice takes from the print step, and a scratch copy of the failing psrr run failed in the same place without KLU, with `rshunt` and with `itl4=100`.
+The cause was not isolated. Trapezoidal integration was no cure either: an earlier channel run at the typical corner with `method=trap` stopped the same way at 135 us. The runs had no limit on the time step other than the one ngspice takes from the print step, and a scratch copy of the failing psrr run failed in the same place without KLU, with `rshunt` and with `itl4=100`.
 
 ## Fix
 
