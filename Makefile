@@ -10,7 +10,7 @@ SIM = signoff sim $(CONFIG)
 LEAVES := $(basename $(notdir $(wildcard cells/xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all deps netlist rtl sim cal psrr noise loops startup comparator test signoff crossings psrr-seeds clean
+.PHONY: all deps netlist rtl sim cal psrr noise loops startup comparator test signoff crossings psrr-seeds clean layout drc lvs pex picture
 
 all: deps netlist rtl
 
@@ -32,6 +32,32 @@ build/xschem/%.spice: cells/xschem/%.sch
 
 # core holds the modulator and first stage
 build/xschem/core.spice: cells/xschem/modulator.sch cells/xschem/first_stage.sch $(wildcard cells/xschem/*.sym)
+
+# draw the core in Magic, then mark rppd with EXTBlock, which Magic leaves out
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl layout/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -q "^core:" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON) layout/extblock.py $@
+
+drc: layout
+	signoff run signoff/core.toml --only drc
+
+lvs: layout netlist
+	signoff run signoff/core.toml --only lvs
+
+pex: layout netlist
+	signoff extract signoff/core.toml core
+
+# picture of the drawn core
+picture: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds layout/picture.py
+	$(PYTHON) layout/picture.py $< $@
 
 # regenerate the leaf schematics
 .PHONY: schematics
