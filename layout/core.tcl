@@ -36,8 +36,8 @@ proc place {generator x y params} {
 # A MOS unit has its guard ring's outer corner at (x, y), its gate contact
 # below the channel and drain, gate and source left to right. A unit whose
 # drain, gate or source is the ring's net is strapped to the ring in Metal1.
-# Every other terminal leaves as a Metal2 stub, drain and source upwards and
-# the gate downwards, and the router takes it from there.
+# Drain and source leave upwards as Metal2 stubs and the gate downwards,
+# except on a dummy, whose terminals are all strapped.
 
 proc mos_size {w l} { return [list [expr {$l + 1.70}] [expr {$w + 1.95}]] }
 
@@ -51,12 +51,16 @@ proc mos {type w l drain gate source ring x y} {
     set top [expr {$y + $w + 1.13}]
     set strap [expr {max(0.2, min(0.9, $w - 0.3))}]
     set pins {}
+    set dummy [expr {$drain eq $ring && $gate eq $ring && $source eq $ring}]
     if {$drain eq $ring} {
         rect metal1 [expr {$x + 0.15}] [expr {$y + 1.3}] $xd [expr {$y + 1.3 + $strap}]
-    } else { lappend pins [list $drain $xd $top up] }
+    }
     if {$source eq $ring} {
         rect metal1 $xs [expr {$y + 1.3}] [expr {$x + $width - 0.15}] [expr {$y + 1.3 + $strap}]
-    } else { lappend pins [list $source $xs $top up] }
+    }
+    if {!$dummy} {
+        lappend pins [list $drain $xd $top up] [list $source $xs $top up]
+    }
     if {$gate eq $ring} {
         rect metal1 [expr {$xg - 0.1}] [expr {$y + 0.15}] [expr {$xg + 0.1}] [expr {$y + 0.7}]
         rect metal2 [expr {$xg - 0.1}] [expr {$y + 0.1}] [expr {$xg + 0.1}] [expr {$y + 0.9}]
@@ -153,7 +157,7 @@ proc row_draw {units x y} {
                     set ring_height [unit_height $unit]
                 }
                 set unit_pins [mos $kind $w $l $drain $gate $source $ring $x $y]
-                if {$source eq $ring || $drain eq $ring} { set ring_tied 1 }
+                if {($source eq $ring || $drain eq $ring) && $gate ne $ring} { set ring_tied 1 }
                 set pins [concat $pins $unit_pins]
             }
             res {
