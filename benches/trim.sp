@@ -37,13 +37,15 @@ xtrim vdt 0 vref pb vdr dac dref trim trim_out trim_out trim_output
 cw_trim trim 0 5f
 iprobe 0 trim dc 0 ac 0
 
-* detector and the drawn core as the load, chopper held in phase 1
+* detector and the modulator as the load, chopper held
+* The first stage's gates are 0.3 pF each, which keeps its slow-corner operating point
+* out of the 128-point code sweep.
 vdet det_source vdr dc 0
 rdet det_source det 300k
 cdet det 0 1p
-xcore vdd 0 det trim phase_on phase_off phase_off phase_on ibfs a1p a1n core
-cw_a1p a1p 0 20f
-cw_a1n a1n 0 20f
+xmod vdd 0 det trim phase_on phase_off phase_off phase_on a1_inp a1_inn modulator
+xa1_cinp a1_inp 0 cap_cmim w=14.1e-6 l=14.1e-6 m=1
+xa1_cinn a1_inn 0 cap_cmim w=14.1e-6 l=14.1e-6 m=1
 
 .control
 * Tighten the tolerances, because the steps are 1e-4 of the node voltage
