@@ -40,15 +40,15 @@ xc2n xn vcm cap_cmim w=44.7e-6 l=44.7e-6 m=1
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vddb) v(outp) v(outn) v(xcore.xa1.mid) v(xcore.xa1.vref)
+save i(vddb) v(outp) v(outn) v(xcore.xa1_mid) v(xcore.xa1_vref)
 tran 50n 310u
-wrdata startup_ramp10u.txt i(vddb) v(outp) v(outn) v(xcore.xa1.mid) v(xcore.xa1.vref)
+wrdata startup_ramp10u.txt i(vddb) v(outp) v(outn) v(xcore.xa1_mid) v(xcore.xa1_vref)
 reset
 alterparam tramp=1m
 reset
-save i(vddb) v(outp) v(outn) v(xcore.xa1.mid) v(xcore.xa1.vref)
+save i(vddb) v(outp) v(outn) v(xcore.xa1_mid) v(xcore.xa1_vref)
 tran 200n 1.3m
-wrdata startup_ramp1m.txt i(vddb) v(outp) v(outn) v(xcore.xa1.mid) v(xcore.xa1.vref)
+wrdata startup_ramp1m.txt i(vddb) v(outp) v(outn) v(xcore.xa1_mid) v(xcore.xa1_vref)
 echo ramps done
 .endc
 .end

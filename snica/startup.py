@@ -3,7 +3,7 @@ import numpy as np
 
 from snica.wave import read_wrdata
 
-COLUMNS = ["time", "i(vddb)", "v(outp)", "v(outn)", "v(xcore.xa1.mid)", "v(xcore.xa1.vref)"]
+COLUMNS = ["time", "i(vddb)", "v(outp)", "v(outn)", "v(xcore.xa1_mid)", "v(xcore.xa1_vref)"]
 
 
 def load_wrdata(path):
@@ -55,7 +55,7 @@ def run_time(waves, ramp, tolerance=0.02, window=10e-6, max_cm_error=0.1):
     current = -waves["i(vddb)"]
     common = 0.5 * (waves["v(outp)"] + waves["v(outn)"])
     tail = time >= time[-1] - window
-    error = np.abs(waves["v(xcore.xa1.mid)"][tail] - waves["v(xcore.xa1.vref)"][tail]).max()
+    error = np.abs(waves["v(xcore.xa1_mid)"][tail] - waves["v(xcore.xa1_vref)"][tail]).max()
     if error > max_cm_error:
         return None
     if current[tail].mean() <= 0:

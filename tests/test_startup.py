@@ -26,8 +26,8 @@ def waves(tau_current, tau_common, ramp=10e-6, mid_error=0.01):
         "i(vddb)": -30e-6 * current_shape,
         "v(outp)": common + 0.01,
         "v(outn)": common - 0.01,
-        "v(xcore.xa1.mid)": 0.8 + mid_error + 0 * time,
-        "v(xcore.xa1.vref)": 0.8 + 0 * time,
+        "v(xcore.xa1_mid)": 0.8 + mid_error + 0 * time,
+        "v(xcore.xa1_vref)": 0.8 + 0 * time,
     }
 
 
