@@ -59,6 +59,9 @@ picture: doc/core_layout.png
 doc/core_layout.png: build/layout/core.gds layout/picture.py
 	$(PYTHON) layout/picture.py $< $@
 
+# every bench simulates the extracted core
+sim cal psrr noise loops startup comparator signoff crossings psrr-seeds: layout
+
 # regenerate the leaf schematics
 .PHONY: schematics
 schematics:
