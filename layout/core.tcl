@@ -44,11 +44,11 @@ proc mos_size {w l} { return [list [expr {$l + 1.70}] [expr {$w + 1.95}]] }
 proc mos {type w l drain gate source ring x y} {
     lassign [mos_size $w $l] width height
     place sg13g2::sg13_lv_${type}mos [expr {$x + 0.15}] [expr {$y + 0.15}] \
-        [list w $w l $l nf 1 guard 1 topc 0 botc 1 diff_gate_space 0.31 gate_to_polycont 0.40]
+        [list w $w l $l nf 1 guard 1 topc 0 botc 1 diff_gate_space 0.31 gate_to_polycont 0.40 viasrc -10 viadrn -10]
     set xd [expr {$x + 0.66}]
     set xg [expr {$x + 0.85 + $l / 2.0}]
     set xs [expr {$x + 1.04 + $l}]
-    set top [expr {$y + $w + 1.13}]
+    set top [expr {$y + $w + 0.83}]
     set strap [expr {max(0.2, min(0.9, $w - 0.3))}]
     set pins {}
     set dummy [expr {$drain eq $ring && $gate eq $ring && $source eq $ring}]

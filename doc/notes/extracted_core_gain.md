@@ -1,7 +1,7 @@
 # First-stage gain of the extracted core at the slow corner
 
-On the extracted core (C-only extraction, `signoff sim signoff/core.toml core --corner typ,slow,fast -j 2`) the first stage gives 35.84, 34.81 and 36.68 dB at typ, slow and fast, against 36.1, 35.1 and 36.9 dB from the schematic. The slow corner misses the 35 dB bound of the core's row by 0.19 dB.
+On the extracted core (C-only extraction, `signoff sim signoff/core.toml core --corner typ,slow,fast -j 2`) the first stage gives 35.84, 34.81 and 36.68 dB at typ, slow and fast, against 36.1, 35.1 and 36.9 dB from the schematic. The slow corner misses the 35 dB bound of the core's row by 0.19 dB, and every corner loses 0.2 to 0.3 dB.
 
-The loss comes from wiring capacitance on the high-impedance nodes, read from `build/extracted/core.spice` (`make pex`). The folding nodes carry 231 fF (`xa1_fp`) and 255 fF (`xa1_fn`) of wiring, most of it Metal2 over the drain and source strips of the pair and the sink array. The largest parts are 67 fF from `fp` to `sp` in the pair, 65 fF to `vss` and 46 fF to `rs1` in the sink array. The outputs `op` and `on` carry 78 and 75 fF, and the pair's gates `inp` and `inn` 79 and 74 fF.
+Wiring capacitance was the first suspect. With Metal2 along the whole drain and source strips, the folding nodes carried 231 fF (`xa1_fp`) and 255 fF (`xa1_fn`) of wiring in `build/extracted/core.spice` (`make pex`), most of it from the pair and the sink array. The generator now places the Metal2 vias only at the top tenth of each strip, where the stub leaves. That brought the folding nodes down to 183 and 207 fF and the outputs `op` and `on` to 74 and 71 fF, and left the gain where it was (34.814 dB at slow, same run). The capacitance is therefore not what costs the gain.
 
-The next step is to shorten the Metal2 on the drain and source strips of the pair and the sinks (the generator's `viasrc` and `viadrn` coverage, with the stub taken from the strip's end), and to route `fp` and `fn` in one channel between the sink array and the pair instead of across the whole sink row. Neither has been tried yet.
+Splitting the degeneration resistors into two series bars each adds a pair of contact heads to every 3.9 kOhm half. Drawing `RSP` and `RSN` as one 60 um bar each gave 34.853 dB at slow (same run, scratch variant of `layout/core.tcl`, not kept, because it gives up the interleaving), so the heads explain only 0.04 dB. The rest of the loss has not been found yet. The next checks are the extracted resistor lengths of the load strings and the junction areas of the extracted transistors, which the schematic sets differently.
