@@ -12,6 +12,7 @@ SNICA supply rejection, 10 mV supply sine
 .param t_step=30u t_trim=100u t_read=5u t_stop=150u t_window=100u
 .param lsb=20u v_linear=0.45
 .param code=64 ripple_on=1 step_on=0
+.param t_cap={min(100n, 1/(20*fripple))}
 
 * rippled supply, clean logic supply and reference
 vdd vdd 0 dc {vdd} sin({vdd} {v_ripple*ripple_on} {fripple})
@@ -62,47 +63,62 @@ xcmp_load cmp_buffered cmp vdl 0 sg13g2_buf_1
 .csparam v_step={v_step}
 .csparam lsb={lsb}
 .csparam v_linear={v_linear}
+.csparam t_cap={t_cap}
 
 .option klu method=trap
 
 .control
-save v(outp) v(outn)
+save v(outp) v(outn) v(det_source) v(vdr)
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
 let dark_start = t_step - t_read
 let lit_start = t_trim - t_read
 
-* Find the trim code without ripple. The output falls as the code rises, and a
-* linear reading gives the code at once. A clipped one moves the code by 24 and
-* tries again, because the gain is not known yet.
+* Find the trim code without ripple. The run stops at the step to read the dark
+* output, and the step is given the sign that drives the output towards zero.
 let code = 64
 let found = 0
 let tries = 0
+let step_end = t_step + 100n
 while tries < 3
   let tries = tries + 1
   alterparam code = $&code
   alterparam ripple_on = 0
   alterparam step_on = 1
   reset
+  stop when time = $&t_step
   tran 100n $&t_trim
   let output = v(outp) - v(outn)
   meas tran dark avg output from=$&dark_start to=$&t_step
+  delete all
+  if abs(dark) >= v_linear
+    let code = code + 24 * dark / abs(dark)
+    if code > 127
+      let code = 127
+    end
+    if code < 0
+      let code = 0
+    end
+    continue
+  end
+  let step = v_step
+  if dark > 0
+    let step = -v_step
+  end
+  alter @vdet[pwl] = [ 0 0 $&t_step 0 $&step_end $&step ]
+  resume
+  let output = v(outp) - v(outn)
   meas tran lit avg output from=$&lit_start to=$&t_trim
-  if abs(dark) < v_linear and abs(lit) < v_linear
-    let gain = (lit - dark) / v_step
+  if abs(lit) < v_linear
+    let gain = (lit - dark) / step
     let code = floor(code + dark / (gain * lsb) + 0.5)
     let found = 1
-    wrdata psrr_trim.dat output
+    let detector = v(det_source) - v(vdr)
+    wrdata psrr_trim.dat output detector
     break
   end
   let code = code + 24 * dark / abs(dark)
-  if code > 127
-    let code = 127
-  end
-  if code < 0
-    let code = 0
-  end
 end
 
 * Apply the ripple at the code found
@@ -120,7 +136,7 @@ if found > 0
   reset
 * Cap the step of the ripple run at 50 ns: uncapped, sample 70001 at the slow corner
 * with 1.1 MHz ripple stopped with "timestep too small" at a demodulator edge.
-  tran 100n $&t_stop 0 50n
+  tran 100n $&t_stop 0 $&t_cap
   wrdata psrr.dat v(outp)-v(outn)
 else
   echo "psrr: no trim code with the output in its linear range after $&tries runs"

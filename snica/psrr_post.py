@@ -30,10 +30,17 @@ def figures(trim, waves, deck):
     # Gain from the detector step of the last trim run
     trim_time = column(trim, "time")
     trim_output = column(trim, "output")
+    detector = column(trim, "detector")
     reaches(trim_time, deck["t_trim"], "trim")
     dark = window_mean(trim_time, trim_output, deck["t_step"] - read, deck["t_step"])
     lit = window_mean(trim_time, trim_output, deck["t_trim"] - read, deck["t_trim"])
-    gain = (lit - dark) / deck["v_step"]
+
+    # The deck picks the sign of the step, so read it from the record.
+    step = (window_mean(trim_time, detector, deck["t_trim"] - read, deck["t_trim"])
+            - window_mean(trim_time, detector, deck["t_step"] - read, deck["t_step"]))
+    if abs(abs(step) - deck["v_step"]) > 0.01 * deck["v_step"]:
+        raise WaveformError(f"the detector stepped by {1e6 * step:.1f} uV, not by {1e6 * deck['v_step']:.1f} uV")
+    gain = (lit - dark) / step
     if gain <= 0:
         raise WaveformError(f"channel gain is not positive ({gain:.4g})")
 

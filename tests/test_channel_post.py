@@ -82,10 +82,11 @@ def test_channel_inverted_gain_fails():
         channel_post.figures(waves, deck)
 
 
-def psrr_record(line=5e-3, residual=4e-6, gain=GAIN):
+def psrr_record(line=5e-3, residual=4e-6, gain=GAIN, step=300e-6):
     trim_time = np.linspace(0, 100e-6, 10001)
     trim = {"time": trim_time,
-            "output": np.where(trim_time < 30e-6, 0.2, 0.2 + gain * 300e-6)}
+            "output": np.where(trim_time < 30e-6, 0.2, 0.2 + gain * step),
+            "detector": np.where(trim_time < 30e-6, 0.0, step)}
     time = np.linspace(0, 150e-6, 15001)
     output = gain * residual + line * np.sin(2 * np.pi * 10e3 * time)
     waves = {"time": time, "v(outp)-v(outn)": output}
@@ -106,6 +107,27 @@ def test_psrr_divides_by_the_trim_run_gain():
     results = psrr_post.figures(*psrr_record(gain=2 * GAIN, line=10e-3))
     assert results["psrr_gain_db"] == pytest.approx(20 * np.log10(2 * GAIN), abs=0.01)
     assert results["psrr_db"] == pytest.approx(20 * np.log10(10e-3 * GAIN / 5e-3), abs=0.05)
+
+
+def test_psrr_reads_the_sign_of_the_step():
+    results = psrr_post.figures(*psrr_record(step=-300e-6, gain=2 * GAIN))
+    assert results["psrr_gain_db"] == pytest.approx(20 * np.log10(2 * GAIN), abs=0.01)
+    trim, waves, deck = psrr_record(step=-300e-6)
+    trim["detector"] = -trim["detector"]
+    with pytest.raises(WaveformError):
+        psrr_post.figures(trim, waves, deck)
+
+
+def test_psrr_step_of_the_wrong_size_fails():
+    for step in (150e-6, -600e-6, 0.0):
+        trim, waves, deck = psrr_record()
+        trim["detector"] = np.where(trim["time"] < 30e-6, 0.0, step)
+        with pytest.raises(WaveformError):
+            psrr_post.figures(trim, waves, deck)
+    trim, waves, deck = psrr_record()
+    del trim["detector"]
+    with pytest.raises(WaveformError):
+        psrr_post.figures(trim, waves, deck)
 
 
 def test_psrr_negative_residual_and_inverted_gain():
