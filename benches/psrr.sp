@@ -9,10 +9,10 @@ SNICA supply rejection, 10 mV supply sine
 
 * Trim runs: dark until t_step, then the step, each read over the last t_read.
 * The ripple run reads its lines over the last t_window, whole 10 kHz cycles.
-.param t_step=30u t_trim=100u t_read=5u t_stop=150u t_window=100u
+.param t_step=40u t_trim=110u t_read=5u t_stop=190u t_window=100u
 .param lsb=20u v_linear=0.45
 .param code=64 ripple_on=1 step_on=0
-.param t_cap={min(100n, 1/(20*fripple))}
+.param t_cap={min(250n, 1/(20*fripple))}
 
 * rippled supply, clean logic supply and reference
 vdd vdd 0 dc {vdd} sin({vdd} {v_ripple*ripple_on} {fripple})
@@ -88,7 +88,7 @@ while tries < 3
   alterparam step_on = 1
   reset
   stop when time = $&t_step
-  tran 100n $&t_trim
+  tran 100n $&t_trim 0 250n
   let output = v(outp) - v(outn)
   meas tran dark avg output from=$&dark_start to=$&t_step
   delete all
