@@ -8,7 +8,9 @@ SNICA supply rejection, 10 mV supply sine
 .param fripple=10k v_ripple=10m v_step=300u v_ref=0.5 t_demod=250n
 
 * Trim runs: dark until t_step, then the step, each read over the last t_read.
-* The ripple run reads its lines over the last t_window, whole 10 kHz cycles.
+* The ripple run reads its lines over the last t_window, whole 10 kHz cycles. Its
+* first 90 us let the start-up of the channel settle, because the start-up tail
+* otherwise reads as a 10 kHz line (doc/notes/psrr_startup_tail.md).
 .param t_step=40u t_trim=110u t_read=5u t_stop=190u t_window=100u
 .param lsb=20u v_linear=0.45
 .param code=64 ripple_on=1 step_on=0
@@ -134,8 +136,9 @@ if found > 0
   alterparam ripple_on = 1
   alterparam step_on = 0
   reset
-* Cap the step of the ripple run at 50 ns: uncapped, sample 70001 at the slow corner
-* with 1.1 MHz ripple stopped with "timestep too small" at a demodulator edge.
+* Cap the step at 20 points of a ripple period, and at 250 ns. With 100 ns steps and
+* no cap, sample 70001 at the slow corner with 1.1 MHz ripple stopped with
+* "timestep too small" at a demodulator edge, and a 50 ns cap let it finish.
   tran 100n $&t_stop 0 $&t_cap
   wrdata psrr.dat v(outp)-v(outn)
 else

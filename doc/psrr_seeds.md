@@ -1,6 +1,6 @@
 # Supply rejection with mismatch
 
-The psrr bench trims each mismatch sample before it applies the ripple, because an untrimmed sample can drive the channel's output into clipping. Its first run lasts 100 us at code 64 without ripple, with a 300 uV detector step at 30 us. The dark output just before the step and the output 65 to 70 us after it give the gain and the code, since the trim is linear (20 uV a step at the input, the output falling as the code rises). The second run lasts 150 us at that code with a 10 mV sine on the supply, and the post reads the worst output line at the ripple frequency and at its beats with the first seven chopper harmonics over the last 100 us (whole 10 kHz cycles), divided by the gain of the first run. The post fails when the ripple run is more than two steps from zero, because its figure would then not be that of a trimmed part.
+The psrr bench trims each mismatch sample before it applies the ripple, because an untrimmed sample can drive the channel's output into clipping. Its first run lasts 110 us at code 64 without ripple. It stops at 40 us, reads the dark output from 35 to 40 us, and then steps the detector by 300 uV with the sign that drives the output towards zero, so that both readings stay linear. The output 65 to 70 us after the step gives the gain and the code, since the trim is linear (20 uV a step at the input, the output falling as the code rises). The second run lasts 190 us at that code with a 10 mV sine on the supply, and the post reads the worst output line at the ripple frequency and at its beats with the first seven chopper harmonics from 90 to 190 us (whole 10 kHz cycles), divided by the gain of the first run. The first 90 us let the start-up of the channel settle (`notes/psrr_startup_tail.md`). The post fails when the ripple run is more than two steps from zero, because its figure would then not be that of a trimmed part.
 
 CI holds two samples at each corner and ripple frequency against the specification's 60 dB (project row `psrr_mismatch`). More seeds are run outside CI with
 
@@ -12,7 +12,7 @@ which runs two samples of each seed at every corner and ripple frequency.
 
 ## Results
 
-These runs were made with the first cut's trim DAC and first stage, before the two-level DAC, the cooled trim output and the quieter first stage were merged, and have not been repeated since. Every figure comes from the schematic, in runs on 2026-12-23 between 06:45 and 07:40 UTC with the psrr deck of commit 4ee6f20 (unchanged through aff7dfa) of `signoff sim signoff/snica.toml psrr -j 1 --corner CORNER --samples 2 --seed 7 --at fripple=RIPPLE`, one run for each corner and ripple frequency. Each run also made the plain run without mismatch, listed as sample "none".
+Seeds 7, 11 and 12 have not been run with this bench or on the merged design. The table below is the last record, made with the bench of commit 4ee6f20 (a 100 us trim run with the step at 30 us and a 150 us ripple run read from 50 to 150 us), before the two-level DAC, the cooled trim output and the quieter first stage were merged. Its figures above about 110 dB may be set by the start-up tail that the old window read, rather than by ripple. Every figure comes from the schematic, in runs on 2026-12-23 between 06:45 and 07:40 UTC with the psrr deck of commit 4ee6f20 (unchanged through aff7dfa) of `signoff sim signoff/snica.toml psrr -j 1 --corner CORNER --samples 2 --seed 7 --at fripple=RIPPLE`, one run for each corner and ripple frequency. Each run also made the plain run without mismatch, listed as sample "none".
 
 | Ripple | Corner | Sample | Code | Rejection (dB) | Worst line (kHz) | Gain (dB) | Residual (uV) |
 |---|---|---|---|---|---|---|---|
