@@ -256,10 +256,10 @@ set rows [list \
         [resistor ru0 0.5 80 vdd ru0] [resistor rf1 0.5 100 cf1 ct] [resistor rf2 0.5 100 cf2 ct] \
         {{res 0.5 78 vss vss}} \
         [abba \
-            [concat [resistor rlp0 0.5 156 op lp1] [resistor rlp1 0.5 156 lp1 lp2] [resistor rlp2 0.5 156 lp2 lp3] \
-                    [resistor rlp3 0.5 156 lp3 lp4] [resistor rlp4 0.5 156 lp4 lp5] [resistor rlp5 0.5 156 lp5 mid]] \
-            [concat [resistor rln0 0.5 156 on ln1] [resistor rln1 0.5 156 ln1 ln2] [resistor rln2 0.5 156 ln2 ln3] \
-                    [resistor rln3 0.5 156 ln3 ln4] [resistor rln4 0.5 156 ln4 ln5] [resistor rln5 0.5 156 ln5 mid]]] \
+            [concat [resistor rlp0 0.5 176 op lp1] [resistor rlp1 0.5 176 lp1 lp2] [resistor rlp2 0.5 176 lp2 lp3] \
+                    [resistor rlp3 0.5 176 lp3 lp4] [resistor rlp4 0.5 176 lp4 lp5] [resistor rlp5 0.5 176 lp5 mid]] \
+            [concat [resistor rln0 0.5 176 on ln1] [resistor rln1 0.5 176 ln1 ln2] [resistor rln2 0.5 176 ln2 ln3] \
+                    [resistor rln3 0.5 176 ln3 ln4] [resistor rln4 0.5 176 ln4 ln5] [resistor rln5 0.5 176 ln5 mid]]] \
         {{res 0.5 78 vss vss} {gap 1} {res 4 30 vss vss}} \
         [abba [resistor rsp 4 60 sp st 2] [resistor rsn 4 60 sn st 2]] \
         {{res 4 30 vss vss} {gap 1}} [resistor rt 17 100 vdd rt] {{gap 1} {res 4.5 30.5 vss vss}} \

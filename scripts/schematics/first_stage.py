@@ -16,7 +16,7 @@ RS_W, RS_L = '4e-6', '60e-6'
 TAIL_UNITS, SINK_UNITS, TOP_UNITS = 34, 19, 2
 
 # Load string, rppd
-LOAD_UNITS, LOAD_W, LOAD_L = 6, '0.5e-6', '156e-6'
+LOAD_UNITS, LOAD_W, LOAD_L = 6, '0.5e-6', '176e-6'
 
 s = Sheet('scripts/schematics/first_stage.py')
 for kind, net in [('iopin', 'vdd'), ('iopin', 'vss'), ('ipin', 'inp'), ('ipin', 'inn'), ('opin', 'outp'),
