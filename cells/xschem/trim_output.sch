@@ -69,32 +69,42 @@ N 20 -510 20 -470 {lab=s1}
 N -80 -470 120 -470 {lab=s1}
 N -80 -470 -80 -450 {lab=s1}
 N 120 -470 120 -450 {lab=s1}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -420 0 0 {name=M2 l=1.5u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -420 0 0 {name=M2 l=2.25u w=150u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -450 0 1 {name=l31 lab=s1}
 C {lab_pin.sym} -120 -420 0 0 {name=l32 lab=vdr}
-C {lab_pin.sym} -80 -390 0 1 {name=l33 lab=dio}
+C {lab_pin.sym} -80 -390 0 1 {name=l33 lab=d2}
 C {lab_pin.sym} -80 -420 0 1 {name=l34 lab=s1}
-T {own well at s1; 150 um2 for 0.2 mV sigma} -50 -465 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 -420 0 1 {name=M1 l=1.5u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {own well at s1; 340 um2 for 0.12 mV sigma} -50 -465 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 -420 0 1 {name=M1 l=2.25u w=150u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -450 0 0 {name=l35 lab=s1}
 C {lab_pin.sym} 160 -420 0 1 {name=l36 lab=trim}
-C {lab_pin.sym} 120 -390 0 0 {name=l37 lab=out}
+C {lab_pin.sym} 120 -390 0 0 {name=l37 lab=d1}
 C {lab_pin.sym} 120 -420 0 0 {name=l38 lab=s1}
 T {only gate on the trim node} -160 -465 0 0 0.25 0.25 {}
-N -80 -390 -80 -200 {lab=dio}
-N 120 -390 120 -200 {lab=out}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -170 0 0 {name=MN1 l=10u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -80 -390 -80 -330 {lab=d2}
+N -80 -270 -80 -200 {lab=dio}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -300 0 0 {name=MK2 l=1u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -120 -300 0 0 {name=l74 lab=vss}
+C {lab_pin.sym} -80 -300 0 1 {name=l75 lab=d2}
+T {cascode, own well} -50 -315 0 0 0.25 0.25 {}
+N 120 -390 120 -330 {lab=d1}
+N 120 -270 120 -200 {lab=out}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 -300 0 1 {name=MK1 l=1u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 160 -300 0 1 {name=l76 lab=vss}
+C {lab_pin.sym} 120 -300 0 0 {name=l77 lab=d1}
+T {gate at vss: keeps the gain of 15 off Cgd of M1} 190 -315 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -170 0 0 {name=MN1 l=20u w=80u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -200 0 1 {name=l39 lab=dio}
 C {lab_pin.sym} -120 -170 0 0 {name=l40 lab=dio}
 C {lab_pin.sym} -80 -140 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} -80 -170 0 1 {name=l42 lab=vss}
-T {long: dio sits 50 mV above out} -50 -215 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 -170 0 1 {name=MN2 l=10u w=40.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1600 um2: mirror adds 0.07 mV sigma} -50 -215 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 -170 0 1 {name=MN2 l=20u w=80.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -200 0 0 {name=l43 lab=out}
 C {lab_pin.sym} 160 -170 0 1 {name=l44 lab=dio}
 C {lab_pin.sym} 120 -140 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 120 -170 0 0 {name=l46 lab=vss}
-T {1.75 % wider, cancels the Vds offset} -160 -215 0 0 0.25 0.25 {}
+T {0.6 % wider, cancels the Vds offset} -160 -215 0 0 0.25 0.25 {}
 N -80 -140 -80 -100 {lab=vss}
 N 120 -140 120 -100 {lab=vss}
 N -80 -100 120 -100 {lab=vss}
@@ -116,13 +126,13 @@ N 420 -510 420 -470 {lab=s2}
 N 320 -470 520 -470 {lab=s2}
 N 320 -470 320 -450 {lab=s2}
 N 520 -470 520 -450 {lab=s2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -420 0 0 {name=M3 l=1.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -420 0 0 {name=M3 l=3u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -450 0 1 {name=l56 lab=s2}
 C {lab_pin.sym} 280 -420 0 0 {name=l57 lab=dac}
 C {lab_pin.sym} 320 -390 0 1 {name=l58 lab=dio}
 C {lab_pin.sym} 320 -420 0 1 {name=l59 lab=s2}
-T {DAC current into the gain node} 350 -465 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 -420 0 1 {name=M4 l=1.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {DAC current into the gain node; 60 um2, gate leakage stays small} 350 -465 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 -420 0 1 {name=M4 l=3u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -450 0 0 {name=l60 lab=s2}
 C {lab_pin.sym} 560 -420 0 1 {name=l61 lab=dref}
 C {lab_pin.sym} 520 -390 0 0 {name=l62 lab=out}
@@ -136,7 +146,7 @@ C {sg13g2_pr/rppd.sym} 800 -480 0 0 {name=RB w=0.5e-6 l=65.3e-6 model=rppd body=
 C {lab_pin.sym} 800 -510 0 0 {name=l66 lab=vlr}
 C {lab_pin.sym} 800 -450 0 0 {name=l67 lab=vss}
 T {33 k, same ratio as the DAC string} 825 -525 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 950 -300 0 0 {name=RL w=1e-6 l=75.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 950 -300 0 0 {name=RL w=1e-6 l=62.35e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 950 -330 0 0 {name=l68 lab=out}
 C {lab_pin.sym} 950 -270 0 0 {name=l69 lab=vlr}
 T {gain-setting load, gm x RL = 15} 975 -345 0 0 0.25 0.25 {}
@@ -145,7 +155,7 @@ C {sg13g2_pr/rhigh.sym} 1200 -400 0 0 {name=RF[9:0] w=0.5e-6 l=148e-6 model=rhig
 C {lab_pin.sym} 1200 -430 0 0 {name=l70 lab=fb,f[9:1]}
 C {lab_pin.sym} 1200 -370 0 0 {name=l71 lab=f[9:1],trim}
 T {480 k each} 1225 -445 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1350 -250 0 0 {name=CT model=cap_cmim w=15.5e-6 l=15.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1350 -250 0 0 {name=CT model=cap_cmim w=23.6e-6 l=23.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1350 -280 0 0 {name=l72 lab=trim}
 C {lab_pin.sym} 1350 -220 0 0 {name=l73 lab=vss}
-T {0.36 pF, the gate makes up 1 pF} 1375 -295 0 0 0.25 0.25 {}
+T {0.84 pF, the gate makes up 1 pF} 1375 -295 0 0 0.25 0.25 {}
