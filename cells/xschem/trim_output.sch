@@ -85,13 +85,13 @@ N -80 -390 -80 -330 {lab=d2}
 N -80 -270 -80 -200 {lab=dio}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -300 0 0 {name=MK2 l=1u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -120 -300 0 0 {name=l74 lab=vss}
-C {lab_pin.sym} -80 -300 0 1 {name=l75 lab=d2}
-T {cascode, own well} -50 -315 0 0 0.25 0.25 {}
+C {lab_pin.sym} -80 -300 0 1 {name=l75 lab=s1}
+T {cascode in the pair's well} -50 -315 0 0 0.25 0.25 {}
 N 120 -390 120 -330 {lab=d1}
 N 120 -270 120 -200 {lab=out}
 C {sg13g2_pr/sg13_lv_pmos.sym} 140 -300 0 1 {name=MK1 l=1u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 160 -300 0 1 {name=l76 lab=vss}
-C {lab_pin.sym} 120 -300 0 0 {name=l77 lab=d1}
+C {lab_pin.sym} 120 -300 0 0 {name=l77 lab=s1}
 T {gate at vss: keeps the gain of 15 off Cgd of M1} 190 -315 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 -170 0 0 {name=MN1 l=20u w=80u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -200 0 1 {name=l39 lab=dio}
@@ -146,7 +146,7 @@ C {sg13g2_pr/rppd.sym} 800 -480 0 0 {name=RB w=0.5e-6 l=65.3e-6 model=rppd body=
 C {lab_pin.sym} 800 -510 0 0 {name=l66 lab=vlr}
 C {lab_pin.sym} 800 -450 0 0 {name=l67 lab=vss}
 T {33 k, same ratio as the DAC string} 825 -525 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 950 -300 0 0 {name=RL w=1e-6 l=62.35e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 950 -300 0 0 {name=RL w=1e-6 l=62.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 950 -330 0 0 {name=l68 lab=out}
 C {lab_pin.sym} 950 -270 0 0 {name=l69 lab=vlr}
 T {gain-setting load, gm x RL = 15} 975 -345 0 0 0.25 0.25 {}

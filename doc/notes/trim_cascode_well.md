@@ -1,0 +1,13 @@
+# Cascode wells of the cooled output
+
+## What failed
+
+With the pair's cascodes (100 um by 1 um, gate at `vss`) each in a well tied to its own source, the `channel` bench at the typical corner stopped with `timestep too small` at 13.2 us, just after the supply ramp (`signoff sim signoff/snica.toml channel --corner typ --samples 0`, schematic). The same run with the previous cooled output finished, and the `psrr` bench with the cascodes finished at 10 kHz with 64.2 dB and a code of 66.
+
+## Cause
+
+Each cascode source node then carried a well of its own, held only by the pair's drain while the pair and its tail start up. The node was not traced further.
+
+## Fix
+
+Both cascodes sit in the pair's well at `s1`. Their body effect lowers the pair's drain-source voltage from about 0.2 V to 0.176 V at every corner (scratch deck of the schematic `trim_output` netlist with the `trim` bench), which keeps the pair in saturation. RL was shortened from 62.35 um to 62.1 um, because the slow corner's output resistance rose to 330.0 kOhm.
