@@ -146,7 +146,7 @@ C {sg13g2_pr/rppd.sym} 800 -480 0 0 {name=RB w=0.5e-6 l=65.3e-6 model=rppd body=
 C {lab_pin.sym} 800 -510 0 0 {name=l66 lab=vlr}
 C {lab_pin.sym} 800 -450 0 0 {name=l67 lab=vss}
 T {33 k, same ratio as the DAC string} 825 -525 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 950 -300 0 0 {name=RL w=1e-6 l=62.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 950 -300 0 0 {name=RL w=1e-6 l=62.55e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 950 -330 0 0 {name=l68 lab=out}
 C {lab_pin.sym} 950 -270 0 0 {name=l69 lab=vlr}
 T {gain-setting load, gm x RL = 15} 975 -345 0 0 0.25 0.25 {}
