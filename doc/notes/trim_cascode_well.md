@@ -12,6 +12,6 @@ Each cascode source node then carried a well of its own, held only by the pair's
 
 Both cascodes sit in the pair's well at `s1`. Their body effect lowers the pair's drain-source voltage from about 0.2 V to 0.176 V at every corner (scratch deck of the schematic `trim_output` netlist with the `trim` bench), which keeps the pair in saturation. RL was shortened from 62.35 um to 62.1 um, because the slow corner's output resistance rose to 330.0 kOhm.
 
-## Still open
+## Slow-corner output resistance
 
-With the cascodes in the pair's well, the `trim` bench at slow and fast (20 samples) gives an offset sigma of 171 and 165 uV, but the output resistance at slow is 330.74 kOhm, just outside 330 kOhm, and one slow sample and one fast sample give a broken code sweep (steps of -2570 LSB at slow sample 17, a mean step of -325 uV at fast), which the same bench with own-well cascodes did not show. Shortening RL raises the output resistance, so the next step is a longer RL (about 62.55 um), whose run did not finish in time.
+With the cascodes in the pair's well and RL at 62.1 um, the `trim` bench at slow (20 samples) gave an output resistance of 330.74 kOhm, just outside 330 kOhm, and one slow and one fast sample gave a broken code sweep (steps of -2570 LSB at slow sample 17, a mean step of -325 uV at fast). Shortening RL raises the output resistance, so RL was lengthened to 62.55 um. The `trim` bench (schematic, 20 samples each) then gives 271.0, 329.4 and 280.4 kOhm at typ, slow and fast, an offset sigma of 168.5, 171.2 and 164.8 uV, and steps from 0.969 to 1.044 LSB, with no broken sweep. The broken sweeps were not traced, so they may come back with other seeds.
