@@ -21,7 +21,7 @@ The pair could not simply be made larger, because its gate is part of the 1 pF. 
 
 ## Fix
 
-A PMOS cascode with its gate at `vss` and its own well (100 um by 1 um) now sits between each pair drain and its load. The drains of the pair stay at about 0.37 V, so the gain no longer acts on the overlap capacitance, and the freed capacitance pays for a pair of 150 um by 2.25 um (the same W/L, so the pair stays near weak inversion and its gm still tracks 1/R). The mirror is 80 um by 20 um, with the output device 0.6 % wider to cancel the drain-voltage difference, and the DAC pair is 20 um by 3 um. The DAC pair was tried at 40 um by 6 um first, but its gate leakage into the fine string's taps spread the steps to 0.948 to 1.057 LSB at the fast corner. RL was shortened to 62.35 um to recentre the output resistance, and CT grown to 23.6 um square (0.84 pF) to restore the node capacitance.
+A PMOS cascode with its gate at `vss` (100 um by 1 um), first in its own well, now sits between each pair drain and its load. The drains of the pair stay at about 0.37 V, so the gain no longer acts on the overlap capacitance, and the freed capacitance pays for a pair of 150 um by 2.25 um (the same W/L, so the pair stays near weak inversion and its gm still tracks 1/R). The mirror is 80 um by 20 um, with the output device 0.6 % wider to cancel the drain-voltage difference, and the DAC pair is 20 um by 3 um. The DAC pair was tried at 40 um by 6 um first, but its gate leakage into the fine string's taps spread the steps to 0.948 to 1.057 LSB at the fast corner. RL was shortened to 62.35 um to recentre the output resistance, and CT grown to 23.6 um square (0.84 pF) to restore the node capacitance.
 
 The same sensitivity run predicts 198 uV (pair 119 uV each, mirror 66, DAC pair 28, dividers 26). The `trim` bench (schematic) then gives:
 
@@ -34,3 +34,5 @@ The same sensitivity run predicts 198 uV (pair 119 uV each, mirror 66, DAC pair 
 Note that the output resistance still spreads by 1.216 times between the typical and slow corners, against a band of 1.222, so the margin to each bound is under 1 kOhm.
 
 The `loops` bench (schematic, `--samples 0`) gives a phase margin of 71.8, 71.7 and 76.9 degrees for the cooled output's loop at typ, slow and fast, against 77, 77 and 82 before the change.
+
+The channel bench stopped after the supply ramp with the cascodes in their own wells, so they now sit in the pair's well and RL is 62.55 um (`trim_cascode_well.md`, which gives the final figures).
