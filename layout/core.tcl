@@ -219,8 +219,10 @@ for {set i 0} {$i < 20} {incr i} {
 set pair_dummy {p 20 0.5 sp sp sp sp}
 
 set modulator {
+    {n 0.5 0.13 vss vss vss vss}
     {n 0.5 0.13 inp p1 det vss} {n 0.5 0.13 inn p2 det vss}
     {n 0.5 0.13 inn p1 trim vss} {n 0.5 0.13 inp p2 trim vss}
+    {p 0.5 0.13 vdd vdd vdd vdd}
     {p 0.5 0.13 inp p1b det vdd} {p 0.5 0.13 inn p2b det vdd}
     {p 0.5 0.13 inn p1b trim vdd} {p 0.5 0.13 inp p2b trim vdd}
 }
@@ -322,6 +324,15 @@ foreach pins $row_pins {
         lappend spans($channel,$net) $x
     }
     incr r
+}
+
+# Shield the input tracks below the pair from the tail row's channel
+foreach channel $net_channels(inp) {
+    if {$channel % 2} continue
+    set xs {}
+    foreach key [array names spans $channel,*] { set xs [concat $xs $spans($key)] }
+    if {$channel ni $net_channels(vss)} { lappend net_channels(vss) $channel }
+    lappend spans($channel,vss) [expr {[tcl::mathfunc::min {*}$xs] - 1.0}] [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
 }
 
 # Allocate one riser for each net in more than one channel, near its pins
