@@ -60,6 +60,11 @@ proc mos {type w l drain gate source ring x y} {
     }
     if {!$dummy} {
         lappend pins [list $drain $xd $top up] [list $source $xs $top up]
+    } else {
+        # no stub leaves a dummy, so its drain and source pads of Metal2
+        # are lengthened upwards to the layer's minimum area
+        set yc [expr {$y + 1.13 + $w / 2.0}]
+        foreach xp [list $xd $xs] { rect metal2 [expr {$xp - 0.1}] [expr {$yc - 0.145}] [expr {$xp + 0.1}] [expr {$yc + 0.6}] }
     }
     if {$gate eq $ring} {
         rect metal1 [expr {$xg - 0.1}] [expr {$y + 0.15}] [expr {$xg + 0.1}] [expr {$y + 0.7}]
