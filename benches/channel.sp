@@ -17,6 +17,9 @@ vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
 vdl vdl 0 pwl(0 0 {t_ramp} {vdd})
 vref vref_source 0 pwl(0 0 {t_ramp} {v_ref})
 rref vref_source vref 1k
+* The reference pin is decoupled on the chip. Without it the Newton iteration lost vref
+* at the end of the slow corner's ramp (doc/notes/channel_solver_stops.md).
+cref vref 0 10p
 
 * detector, dark until the step
 vdet det_source vdr pwl(0 0 {t_step} 0 {t_step + 100n} {v_step})
@@ -61,7 +64,9 @@ xbstrobe strobe lstrobe vdl 0 sg13g2_buf_1
 * Hold every node to ground through 1 TOhm. Without it the supply ramp stopped with
 * timestep too small at vref (slow, gear) and at det_source (mismatch, trap), where the
 * trim path's off switches leave nodes held only by leakage.
-.option klu method=gear rshunt=1e12
+* abstol=1e-11 (10 pA) ends the stops at clock edges whose cause ngspice leaves unrecorded
+* (doc/notes/channel_solver_stops.md); node voltages still converge to reltol and vntol.
+.option klu method=gear rshunt=1e12 abstol=1e-11
 .tran 100n 700u
 
 .control

@@ -60,9 +60,9 @@ proc mos {type w l drain gate source ring x y} {
     }
     if {!$dummy} {
         lappend pins [list $drain $xd $top up] [list $source $xs $top up]
-    } else {
-        # no stub leaves a dummy, so its drain and source pads of Metal2
-        # are lengthened upwards to the layer's minimum area
+    } elseif {$w < 2} {
+        # no stub leaves a dummy, so the pads of Metal2 on a narrow one's
+        # drain and source are lengthened upwards to the layer's minimum area
         set yc [expr {$y + 1.13 + $w / 2.0}]
         foreach xp [list $xd $xs] { rect metal2 [expr {$xp - 0.1}] [expr {$yc - 0.145}] [expr {$xp + 0.1}] [expr {$yc + 0.6}] }
     }

@@ -80,6 +80,8 @@ Other targets:
 | `signoff sim signoff/core.toml core --corner typ` | The first stage's gain with the modulator held in one phase |
 | `make crossings` | The block benches and the channel at the crossings of the corners, outside CI (`doc/crossings.md`) |
 | `make psrr-seeds PSRR_SEEDS="11 12"` | Supply rejection with more mismatch seeds, outside CI (`doc/psrr_seeds.md`) |
+| `make layout`, `make drc`, `make lvs`, `make pex` | Draws the core, and runs DRC, LVS or the C-only extraction on it (`build/extracted/core.spice`) |
+| `make picture` | Redraws `doc/core_layout.png` from the layout |
 | `make schematics` | Regenerates the leaf schematics that are still written by `scripts/schematics` |
 | `make signoff` | The whole sign-off run, as CI runs it |
 
@@ -87,7 +89,7 @@ CI runs `.ci/run`. It installs what it needs, builds the netlists and the logic,
 
 ## Design
 
-The leaf cells are xschem schematics in `cells/xschem`, and the levels above them are SPICE in `cells/spice`. `trimdac`, `trim_output` and `core` are drawn by hand. The other leaves are still written by the scripts in `scripts/schematics`, which `make test` checks against them. `core` holds the modulator and the first stage through their symbols, and is the cell that will be drawn. The calibration logic `snica_cal` (`rtl/snica_cal.sv`) runs from `ckm` and holds code 64 from reset. A rising edge of `enable` starts a calibration from code 64, and a falling edge neither stops it nor changes `code` or `done`. Each trial is made with `half` high, so that the kept code rounds. Bits 6 to 4 get 16 periods, bits 3 and 2 get 12, and bits 1 and 0 are decided by a majority of five strobes. `done` rises 108 periods after the start (550 us after `enable` with its synchroniser).
+The leaf cells are xschem schematics in `cells/xschem`, and the levels above them are SPICE in `cells/spice`. `trimdac`, `trim_output` and `core` are drawn by hand. The other leaves are still written by the scripts in `scripts/schematics`, which `make test` checks against them. `core` holds the modulator and the first stage through their symbols, and it is the one cell with a layout. The calibration logic `snica_cal` (`rtl/snica_cal.sv`) runs from `ckm` and holds code 64 from reset. A rising edge of `enable` starts a calibration from code 64, and a falling edge neither stops it nor changes `code` or `done`. Each trial is made with `half` high, so that the kept code rounds. Bits 6 to 4 get 16 periods, bits 3 and 2 get 12, and bits 1 and 0 are decided by a majority of five strobes. `done` rises 108 periods after the start (550 us after `enable` with its synchroniser).
 
 | Port | Direction | Function |
 |---|---|---|
@@ -106,6 +108,10 @@ The first stage shares one tail between two 3.9 kOhm degeneration halves, so the
 
 In the channel bench the logic runs as RTL in Icarus through d_cosim, and its outputs enter the channel through kit buffers. `enable` rises 20 us after the supply ramp, `done` 550 us later, and the 300 uV step comes 40 us after `done`, once the released half step has settled, so a run lasts 0.70 ms. The demodulator clock is delayed by 250 ns against the modulator clock, the same at every corner. ngspice transients are noiseless, so the offset figures of the channel bench carry no noise. The noise figure is an estimate from `.noise` with the choppers held in one phase, at 200 kHz and referred to the detector source, up to the bandpass outputs. In the run of the results table, `amplifier_nv` (25.5 nV/rtHz at typ) leaves out the trim path, and the difference from `input_nv` (37.0) is the cooled trim output's 27 nV/rtHz. The psrr bench trims each mismatch sample in a 100 us run before its 150 us ripple run (`doc/psrr_seeds.md`).
 
+`layout/core.tcl` draws `core` in Magic with the kit's device generators (`make layout`, picture below from `make picture`). The input pair is 20 units in ABBA order with a dummy at each end, and the four modulator switches of each ring sit beside it behind a dummy switch. The load strings, the degeneration halves and the sink resistors are interleaved bars with dummy bars at their ends, and the tail, sink and booster transistors are matched rows. A small channel router joins the stubs of Metal2 with one Metal3 track per net and channel and Metal4 risers between channels. The channel below the pair holds a `vss` track between the input tracks and the tail row's, because uneven coupling from `vdd` and the tail into `inp` and `inn` had cost the supply rejection (`doc/notes/extracted_input_coupling.md`). `layout/extblock.py` marks the rppd bodies, which Magic leaves out of the GDS. `signoff/core.toml` runs DRC, LVS, the C-only extraction and the core's gain row on it, and every bench of `snica.toml` simulates the extracted core in place of its schematic. The core measures 49,251 um² (`signoff run signoff/core.toml`). The C-only extraction (`make pex`) gives 78.9 fF of wiring on `inp` and 70.1 fF on `inn`. Added to the schematic's 216, 211 and 232 fF a side at typ, slow and fast (`doc/notes/first_stage_input_capacitance.md`), A1's input comes to about 295, 290 and 311 fF on `inp` and 286, 281 and 302 fF on `inn`. These are sums of the two figures, not measured ones, and at fast both sides pass the plan's bound of 0.3 pF by 2 to 11 fF, 15 fF of it from the `vss` track beside `inp`. The bound stands for a loss of about 0.4 dB of gain on the 300 kOhm source, which the gain rows measure directly on the extracted core.
+
+![Drawn core](doc/core_layout.png)
+
 The design notes in `doc/notes` record each failure met while building the blocks, with its cause and fix. `doc/design_review.rst` holds the review of the plan and the test or run that covers each finding.
 
 ## Layout of the repository
@@ -115,6 +121,7 @@ The design notes in `doc/notes` record each failure met while building the block
 | `cells/xschem` | Leaf cells as xschem schematics, and the symbols that `core` places |
 | `cells/spice` | SPICE levels above the leaves (`bandpass`, `lowpass`, `snica`) |
 | `scripts/schematics` | Generators of the leaf schematics that are not drawn by hand yet |
+| `layout` | Magic script of the drawn core, its EXTBlock step and its picture |
 | `crossings` | Corners of the crossings run, outside CI |
 | `rtl` | Calibration logic |
 | `benches` | ngspice testbenches, one for each bench of the sign-off configuration |

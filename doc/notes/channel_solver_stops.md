@@ -1,0 +1,28 @@
+# Channel runs that stopped at the slow corner and at clock edges
+
+## What failed
+
+With the cooled trim output cascoded and the extracted core in the channel, channel runs stopped with `timestep too small` again. The runs were `signoff sim signoff/snica.toml channel` with the deck of `ramp_timestep.md` (`method=gear`, `rshunt=1e12`):
+
+| Run | Core | Stopped runs | Where |
+|---|---|---|---|
+| typ, plain and three samples | extracted | 1 of 4 | plain run at 125.25 us, "cause unrecorded" |
+| slow, plain and three samples | extracted | 3 of 4 | plain at 125.25 us; samples 2 and 3 at 5.15 and 5.13 us, "cause unrecorded" |
+| slow, plain and three samples | schematic | 1 of 4 | sample 2 at 490.005 us, "cause unrecorded" |
+| typ, slow and fast with 10 pF on `vref` | extracted | 1 of 10 | slow sample 2 at 635.25 us |
+| typ, slow and fast with `method=trap` | extracted | 2 of 9 | slow samples at 490.25 us |
+| typ, slow and fast with `minbreak=1e-10` | extracted | 4 of 12 | every slow run, three of them in the supply ramp near 5.1 us |
+
+The stops in the middle of a run fell on rising edges of the demodulator clock (x.25 us) or 5 ns after a logic clock edge, and the step then fell to 1.25e-19 s: the Newton iteration failed at every step size from the breakpoint on. The psrr bench, which has no supply ramp and no cosimulated logic, did not stop in any of its 27 runs at the three corners on the same design.
+
+## Cause
+
+Not isolated in full. A standalone copy of each stopped run (`ngspice -b run.sp` in a copy of its run folder, stopped a little after the failure) repeated each stop exactly. In those copies:
+
+- `abstol=1e-11` ended all four stops whose cause was unrecorded (typ plain and slow plain at 125.25 us, slow samples 2 and 3 in the ramp). ngspice records no node when a device or code model, rather than a node voltage, keeps the iteration from converging. So the test that fails is on a current and not on a voltage. `itl4=50` and `gmin=1e-11` did not end the stop at typ.
+- The schematic core's slow sample 2 with `abstol=1e-11` stopped instead at 10.66 us, just after the ramp, at node `vref`. It finished with 10 pF or 100 pF from `vref` to ground, with `rshunt=1e11` and with `vntol=1e-5`, and stopped again with `itl4=40`. `vref` feeds the DAC strings and the cooled output's reference through the bench's 1 kOhm, and the switch tree of the DAC leaves nodes that only leakage holds (`ramp_timestep.md`).
+- `reltol=1e-4`, which the kit's users advise, ended the typ stop too, but one typ run then took 879 s of CPU against 1174 s for the first cut under the same load, a ratio of 0.75 against the limit of 0.40. It was not kept.
+
+## Fix
+
+The channel deck sets `abstol=1e-11` and decouples `vref` with 10 pF, as the reference pin of a chip would be. An absolute current tolerance of 10 pA leaves every node voltage to converge within `reltol` (1e-3) and `vntol` (1 uV), so it loosens no voltage that a figure reads. The whole channel bench on the extracted core then gave the figures of the sign-off run named in the README. The psrr bench keeps its own settings, because it never stopped.
