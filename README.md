@@ -16,48 +16,48 @@ The detector signal is modulated to 200 kHz, amplified by a resistively degenera
 
 ## Results
 
-These figures come from `.ci/run` on a fresh clone of commit 110c3cd with an empty HOME, on this machine (AMD EPYC, 8 cores) on 2026-12-23, all from the schematic netlists, since nothing is drawn yet. The channel bench runs the whole channel with every analog block as transistors and the calibration logic as RTL. The offset rows use three fixed-seed mismatch samples at each corner, and the gain rows also hold the plain run.
+These figures come from `signoff run signoff/snica.toml` and `signoff run signoff/core.toml` on commit 09d5f50, on this machine (AMD EPYC, 8 cores) on 2026-12-23. Every bench simulates the core (modulator and first stage) from its drawn layout, extracted with capacitance only, and the other blocks from their schematic netlists; `signoff` labels these rows "schematic" because most of the channel still is. The first-stage row comes from the extracted core alone. The channel bench runs the whole channel with the calibration logic as RTL. The offset rows use three fixed-seed mismatch samples at each corner, and the gain rows also hold the plain run.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| Channel gain at 300 uV (dB) | 54 to 63 | 61.7 | 56.3 | 57.4 | met |
-| Gain of the mismatch runs (dB) | 54 to 63 | 61.7 | 56.3 to 56.4 | 57.4 | met |
-| Offset after trim (uV), 3 samples | +-30 | -5.5, -6.2, -0.3 | 7.8, 10.4, 2.3 | 1.0, -7.4, -12.3 | met |
-| Offset before trim (uV), 3 samples | reported | -587, -147, 179 | -1000, -561, -220 | -464, -47, 296 | reported |
-| Trim code, plain run and 3 samples | | 71; 35, 57, 73 | 51; 14, 36, 53 | 77; 40, 62, 80 | |
+| Channel gain at 300 uV (dB) | 54 to 63 | 62.0 | 55.4 | 58.7 | met |
+| Gain of the mismatch runs (dB) | 54 to 63 | 62.0 to 62.1 | 55.3, 55.5, no value | 58.7 to 58.8 | one run stopped, pending |
+| Offset after trim (uV), 3 samples | +-30 | -1.5, -1.7, 0.1 | 5.3, no value, 3.3 | -7.3, -4.7, -7.8 | one run stopped, pending |
+| Offset before trim (uV), 3 samples | reported | 100, -208, -387 | -137, no value, -610 | 91, -182, -341 | reported |
+| Trim code, plain run and 3 samples | | 66; 69, 54, 45 | 55; 57, none, 34 | 67; 69, 55, 47 | |
 | Calibration done after enable (us) | at most 600 | 550 | | | met |
-| Power (uW) | at most 350 at typ | 336 | 221 to 228 | 539 to 551 | met |
-| Input noise at 200 kHz (nV/rtHz) | at most 40 (stretch 25) | 37.0 | 37.5 | | met, second attempt |
-| Supply rejection, worst line (dB) | at least 60 | 66.2 | 65.1 | 61.5 | met |
-| Supply rejection with mismatch, 2 samples (dB) | at least 60 | 66.7 | 65.1 | 61.4 | met |
+| Power (uW) | at most 350 at typ | 336 | 221 to 227 | 539 to 547 | met |
+| Input noise at 200 kHz (nV/rtHz) | at most 40 (stretch 25) | 38.3 | 38.9 | | met, second attempt |
+| Supply rejection, worst line (dB) | at least 60 | 63.8 | 61.5 | 60.1 | met |
+| Supply rejection with mismatch, 2 samples (dB) | at least 60 | 63.8 | 61.4 | 60.1 | met |
 | Bandpass loop gain at 200 kHz | at least 10 | | 16.4 | | met |
-| Phase margin, bandpass, low-pass, CMFB, trim output (deg) | at least 45 | 109, 80, 60, 77 | 108, 80, 62, 77 | 110, 79, 58, 82 | met |
-| Start-up after the supply ramp (us) | at most 100 | 0.37 | 0.33 | 0.37 | met |
+| Phase margin, bandpass, low-pass, CMFB, trim output (deg) | at least 45 | 109, 80, 61, 72 | 108, 80, 63, 72 | 110, 79, 60, 77 | met |
+| Start-up after the supply ramp (us) | at most 100 | 0.37 | 0.38 | 0.37 | met |
 | Comparator offset sigma, 20 samples (mV) | at most 5 (design 2.5) | 1.71 | 1.57 | 1.96 | met |
-| Trim output offset sigma, 20 samples (uV) | at most 300 | 341 | 345 | 324 | missed, first attempt |
-| Trim output resistance (kOhm) | 270 to 330 | 271.4 | 327.6 | 273.6 | met |
-| Trim steps over 128 codes, 20 samples (LSB) | 0.9 to 1.1 | 0.979 to 1.034 | 0.974 to 1.045 | 0.979 to 1.032 | met |
-| First-stage gain, core bench (dB) | 35 to 39 | 36.1 | 35.1 | 36.9 | met on the schematic, no layout |
-| Settling of the 300 uV step to 1 % (us) | | 58.7 | 64.3 | 46.0 | |
+| Trim output offset sigma, 20 samples (uV) | at most 300 | 169 | 171 | 165 | met, second attempt |
+| Trim output resistance (kOhm) | 270 to 330 | 271.0 | 329.4 | 280.4 | met |
+| Trim steps over 128 codes, 20 samples (LSB) | 0.9 to 1.1 | 0.978 to 1.031 | 0.969 to 1.044 | 0.971 to 1.024 | met |
+| First-stage gain, core bench (dB) | 35 to 39 | 36.6 | 35.5 | 37.5 | met on the extracted layout |
+| Settling of the 300 uV step to 1 % (us) | | 58.7 | 63.9 | 46.4 | |
 
-The supply rejection is now set by the 10 kHz line at every corner. The cooled trim output's gate sits ahead of the modulator, so supply coupling there is amplified like the detector, and its own rejection misses the 66 dB of its design table (`signoff/pending`, `trim-output-table`). The noise of the trim node at 1 kHz is 90.5 nV/rtHz at typ (`trim_nv_1k`), which the 200 kHz figure does not show. The last line of that run was `SIGNOFF OPEN` for both `snica.toml` and `core.toml`. Every failure is on the pending list, and the design is not signed off. The model, the logic's bench and flow, the layout, the datasheet and the planted faults are not built yet. `signoff/pending` lists each of them, and CI prints it.
+The slow corner's mismatch sample 2 stops with `timestep too small` at 635.25 us, so it gives no gain and no offset, and `snica.toml` lists those two rows in `signoff/pending` (`doc/notes/channel_solver_stops.md`). The supply rejection is set by the 10 kHz line at every corner, and it holds only 0.08 dB of margin at fast. The cooled trim output's gate sits ahead of the modulator, so supply coupling there is amplified like the detector, and its own rejection misses the 66 dB of its design table (`signoff/pending`, `trim-output-table`). The noise of the trim node at 1 kHz is 62 nV/rtHz at typ (`trim_nv_1k`, `make noise`), which the 200 kHz figure does not show. The psrr bench's operating point converged only through ngspice's transient fallback, which `signoff` notes. The last lines of these runs were `SIGNOFF FAIL` for `snica.toml`, before the stopped run was listed, and `SIGNOFF PASS` for `core.toml`. The design is not signed off: the model, the logic's bench and flow, the datasheet and three of the four planted faults are not built yet, and `signoff/pending` lists each of them.
 
 ## CPU time
 
-The budget is a ratio to the first cut (commit 1542cb0), measured side by side on one machine, because machines of this kind differ in speed by about 2.5 times. Each pair below was started together on this machine (AMD EPYC, 8 cores, KVM) on 2026-12-23 with `/usr/bin/time` around `signoff sim signoff/snica.toml BENCH --corner typ --samples 0 -j 1`, while a sign-off run loaded the other cores. The figures are user plus system seconds of one run.
+The budget is a ratio to the first cut (commit 1542cb0), measured side by side on one machine, because machines of this kind differ in speed by about 2.5 times. Each pair below was started together on this machine (AMD EPYC, 8 cores, KVM) on 2026-12-23 with `/usr/bin/time` around `signoff sim signoff/snica.toml BENCH --corner typ --samples 0 -j 1`, while a sign-off run loaded the other cores. The figures are user plus system seconds of one run, with the core extracted in this design's runs.
 
 | Bench | First cut | This design | Ratio | Limit |
 |---|---|---|---|---|
-| `channel`, one plain run at typ | 996 s (0.84 ms) | 363 s (0.70 ms) | 0.36 | 0.40 |
-| `psrr`, one plain run at typ, 190 kHz ripple | 283 s (0.35 ms) | 163 s (two runs, 0.25 ms) | 0.58 | 0.40 |
+| `channel`, one plain run at typ (commit 09d5f50) | 1285.6 s (0.84 ms) | 502.1 s (0.70 ms) | 0.39 | 0.40 |
+| `psrr`, one plain run at typ, 190 kHz ripple | 253.6 s (0.35 ms) | 85.1 s (0.30 ms in two runs) | 0.34 | 0.40 |
 
-The channel deck was measured with `method=gear` before the 1 TOhm node hold was added. The psrr run misses its ratio, because it now makes a 100 us trim run before its 150 us ripple run, and the cooled trim output and its two-level DAC add devices to every step. A run that stopped caps its ripple run at 50 ns (`doc/notes/slow_corner_steps.md`). The channel's saving comes mostly from the logic bridge (`doc/notes/logic_trtol.md`): ngspice tightens `trtol` to 1 for the whole circuit once XSPICE instances are present, and the deck sets it back to 7.
+The psrr pair was measured before the last changes to the core's layout (dummy switches and the `vss` track); they add two dummy switches and some wiring capacitance, and the pair was not repeated. The channel's saving comes mostly from the logic bridge (`doc/notes/logic_trtol.md`): ngspice tightens `trtol` to 1 for the whole circuit once XSPICE instances are present, and the deck sets it back to 7. The psrr run's comes from its shorter ripple run and its trim run, which steps the detector towards zero (`doc/notes/psrr_startup_tail.md`).
 
-The whole `.ci/run` on a fresh clone of commit 110c3cd took 14.7 minutes on 8 cores, with the machine otherwise idle. Its sign-off runs 12 channel runs, 27 psrr runs, 63 trim runs, 60 comparator runs and 8 short runs, which kept the cores busy for at most 14.6 minutes, so at most about 117 CPU minutes. A 2-core machine of this speed would then need about 60 minutes. That was not measured, and a slower machine of this kind would take longer. No run of the merged design was timed alone. Each bench's `minutes` is at least three times its longest single run timed here under load (channel 20 minutes against 363 s, psrr 10 against 163 s, trim 5 against about 25 s), which bounds a run alone from above.
+`signoff run signoff/snica.toml` on commit 09d5f50 took 28.7 minutes on 8 cores, with the channel pair above running beside it. It runs 12 channel runs, 27 psrr runs, 63 trim runs, 60 comparator runs and 8 short runs. From the single runs timed here, that is about 200 CPU minutes, so a 2-core machine of this speed would need about 100 minutes for it and could pass the 120 minutes of CI; that was not measured, and a slower machine of this kind would not. `signoff/pending` keeps this open as `ci-time`. Each bench's `minutes` is at least three times its longest single run timed here under load, which bounds a run alone from above: channel 30 against 502 s, psrr 10 against about 150 s, noise 10 against 162 s, startup 10 against 89 s, loops 5 against 59 s, trim and comparator 5 against about 10 s.
 
 ## Getting started
 
-The machine needs the tools of the project's machine image on `PATH` (ngspice 45 with d_cosim and Icarus support, xschem, Icarus Verilog) and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command that holds every figure to the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and it is not a sign-off.
+The machine needs the tools of the project's machine image on `PATH` (ngspice 45 with d_cosim and Icarus support, xschem, Icarus Verilog, Magic and netgen) and the KLayout Python module, which `.ci/run` installs with pip where it is missing, and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command that holds every figure to the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and it is not a sign-off.
 
 These two commands do all the set-up on a fresh machine. The first builds the netlists and the logic and runs the whole channel at the typical corner, from power-up through calibration to a 300 uV detector step, and prints its gain and settling time. The second installs the Python packages and runs the tests.
 
@@ -106,7 +106,7 @@ The trim DAC divides `vref` in two levels. A coarse rppd string of 16 segments (
 
 The first stage shares one tail between two 3.9 kOhm degeneration halves, so the tail's noise is common mode, and a one-transistor booster on each folding node holds A1's input capacitance to about 0.23 pF per side (`doc/notes/first_stage_noise.md`, `doc/notes/first_stage_input_capacitance.md`).
 
-In the channel bench the logic runs as RTL in Icarus through d_cosim, and its outputs enter the channel through kit buffers. `enable` rises 20 us after the supply ramp, `done` 550 us later, and the 300 uV step comes 40 us after `done`, once the released half step has settled, so a run lasts 0.70 ms. The demodulator clock is delayed by 250 ns against the modulator clock, the same at every corner. ngspice transients are noiseless, so the offset figures of the channel bench carry no noise. The noise figure is an estimate from `.noise` with the choppers held in one phase, at 200 kHz and referred to the detector source, up to the bandpass outputs. In the run of the results table, `amplifier_nv` (25.5 nV/rtHz at typ) leaves out the trim path, and the difference from `input_nv` (37.0) is the cooled trim output's 27 nV/rtHz. The psrr bench trims each mismatch sample in a 100 us run before its 150 us ripple run (`doc/psrr_seeds.md`).
+In the channel bench the logic runs as RTL in Icarus through d_cosim, and its outputs enter the channel through kit buffers. `enable` rises 20 us after the supply ramp, `done` 550 us later, and the 300 uV step comes 40 us after `done`, once the released half step has settled, so a run lasts 0.70 ms. The demodulator clock is delayed by 250 ns against the modulator clock, the same at every corner. The deck decouples the reference `vref` with 10 pF and sets `abstol` to 10 pA, which ended its solver stops at the slow corner in all but one run (`doc/notes/channel_solver_stops.md`). ngspice transients are noiseless, so the offset figures of the channel bench carry no noise. The noise figure is an estimate from `.noise` with the choppers held in one phase, at 200 kHz and referred to the detector source, up to the bandpass outputs. In the run of the results table, `amplifier_nv` (25.5 nV/rtHz at typ) leaves out the trim path, and the difference from `input_nv` (37.0) is the cooled trim output's 27 nV/rtHz. The psrr bench trims each mismatch sample in a 100 us run before its 150 us ripple run (`doc/psrr_seeds.md`).
 
 `layout/core.tcl` draws `core` in Magic with the kit's device generators (`make layout`, picture below from `make picture`). The input pair is 20 units in ABBA order with a dummy at each end, and the four modulator switches of each ring sit beside it behind a dummy switch. The load strings, the degeneration halves and the sink resistors are interleaved bars with dummy bars at their ends, and the tail, sink and booster transistors are matched rows. A small channel router joins the stubs of Metal2 with one Metal3 track per net and channel and Metal4 risers between channels. The channel below the pair holds a `vss` track between the input tracks and the tail row's, because uneven coupling from `vdd` and the tail into `inp` and `inn` had cost the supply rejection (`doc/notes/extracted_input_coupling.md`). `layout/extblock.py` marks the rppd bodies, which Magic leaves out of the GDS. `signoff/core.toml` runs DRC, LVS, the C-only extraction and the core's gain row on it, and every bench of `snica.toml` simulates the extracted core in place of its schematic. The core measures 49,251 um² (`signoff run signoff/core.toml`). The C-only extraction (`make pex`) gives 78.9 fF of wiring on `inp` and 70.1 fF on `inn`. Added to the schematic's 216, 211 and 232 fF a side at typ, slow and fast (`doc/notes/first_stage_input_capacitance.md`), A1's input comes to about 295, 290 and 311 fF on `inp` and 286, 281 and 302 fF on `inn`. These are sums of the two figures, not measured ones, and at fast both sides pass the plan's bound of 0.3 pF by 2 to 11 fF, 15 fF of it from the `vss` track beside `inp`. The bound stands for a loss of about 0.4 dB of gain on the 300 kOhm source, which the gain rows measure directly on the extracted core.
 

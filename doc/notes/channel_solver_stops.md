@@ -6,7 +6,7 @@ With the cooled trim output cascoded and the extracted core in the channel, chan
 
 | Run | Core | Stopped runs | Where |
 |---|---|---|---|
-| typ, plain and three samples | extracted | 1 of 4 | plain run at 125.25 us, "cause unrecorded" |
+| typ, plain and three samples (layout of commit dc762c0) | extracted | 1 of 4 | plain run at 125.25 us, "cause unrecorded" |
 | slow, plain and three samples | extracted | 3 of 4 | plain at 125.25 us; samples 2 and 3 at 5.15 and 5.13 us, "cause unrecorded" |
 | slow, plain and three samples | schematic | 1 of 4 | sample 2 at 490.005 us, "cause unrecorded" |
 | typ, slow and fast with 10 pF on `vref` | extracted | 1 of 10 | slow sample 2 at 635.25 us |
@@ -25,4 +25,4 @@ Not isolated in full. A standalone copy of each stopped run (`ngspice -b run.sp`
 
 ## Fix
 
-The channel deck sets `abstol=1e-11` and decouples `vref` with 10 pF, as the reference pin of a chip would be. An absolute current tolerance of 10 pA leaves every node voltage to converge within `reltol` (1e-3) and `vntol` (1 uV), so it loosens no voltage that a figure reads. The whole channel bench on the extracted core then gave the figures of the sign-off run named in the README. The psrr bench keeps its own settings, because it never stopped.
+The channel deck sets `abstol=1e-11` and decouples `vref` with 10 pF, as the reference pin of a chip would be. An absolute current tolerance of 10 pA leaves every node voltage to converge within `reltol` (1e-3) and `vntol` (1 uV), so it loosens no voltage that a figure reads. With both, `signoff run signoff/snica.toml` on commit 09d5f50 finished eleven of the twelve channel runs. The slow corner's mismatch sample 2 still stops at 635.25 us, a rising edge of the demodulator clock, with the cause unrecorded, as it did with the 10 pF alone. That is the third recorded attempt on this stop after the trap and minbreak runs above, so the run's two rows (`offset_trimmed`, `gain_mismatch`) stay in `signoff/pending` with the figures of the other eight runs. The psrr bench keeps its own settings, because it never stopped. What is left to try is to find the device or code model that keeps the iteration from converging at that edge, for example by removing the logic's bridges from a copy of the stopped run.
