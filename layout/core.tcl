@@ -300,10 +300,6 @@ set wide {vdd vss}
 proc track_width {net} { return [expr {$net in $::wide ? 1.0 : 0.3}] }
 proc riser_width {net} { return [expr {$net in $::wide ? 2.0 : 0.3}] }
 
-set wide {vdd vss}
-proc track_width {net} { return [expr {$net in $::wide ? 1.0 : 0.3}] }
-proc riser_width {net} { return [expr {$net in $::wide ? 2.0 : 0.3}] }
-
 # Centre every row about x = 0 and collect its pins
 set starts {}
 set heights {}
