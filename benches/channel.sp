@@ -64,8 +64,9 @@ xbstrobe strobe lstrobe vdl 0 sg13g2_buf_1
 * Hold every node to ground through 1 TOhm. Without it the supply ramp stopped with
 * timestep too small at vref (slow, gear) and at det_source (mismatch, trap), where the
 * trim path's off switches leave nodes held only by leakage.
-* abstol=1e-11 (10 pA) ends the stops at clock edges whose cause ngspice leaves unrecorded
-* (doc/notes/channel_solver_stops.md); node voltages still converge to reltol and vntol.
+* abstol=1e-11 (10 pA) ended four of the stops whose cause ngspice left unrecorded; one slow
+* mismatch run still stops (doc/notes/channel_solver_stops.md). Node voltages still
+* converge to reltol and vntol.
 .option klu method=gear rshunt=1e12 abstol=1e-11
 .tran 100n 700u
 

@@ -40,7 +40,7 @@ These figures come from `signoff run signoff/snica.toml` and `signoff run signof
 | First-stage gain, core bench (dB) | 35 to 39 | 36.6 | 35.5 | 37.5 | met on the extracted layout |
 | Settling of the 300 uV step to 1 % (us) | | 58.7 | 63.9 | 46.4 | |
 
-The slow corner's mismatch sample 2 stops with `timestep too small` at 635.25 us, so it gives no gain and no offset, and `snica.toml` lists those two rows in `signoff/pending` (`doc/notes/channel_solver_stops.md`). The supply rejection is set by the 10 kHz line at every corner, and it holds only 0.08 dB of margin at fast. The cooled trim output's gate sits ahead of the modulator, so supply coupling there is amplified like the detector, and its own rejection misses the 66 dB of its design table (`signoff/pending`, `trim-output-table`). The noise of the trim node at 1 kHz is 62 nV/rtHz at typ (`trim_nv_1k`, `make noise`), which the 200 kHz figure does not show. The psrr bench's operating point converged only through ngspice's transient fallback, which `signoff` notes. The last lines of these runs were `SIGNOFF FAIL` for `snica.toml`, before the stopped run was listed, and `SIGNOFF PASS` for `core.toml`. The design is not signed off: the model, the logic's bench and flow, the datasheet and three of the four planted faults are not built yet, and `signoff/pending` lists each of them.
+The slow corner's mismatch sample 2 stops with `timestep too small` at 635.25 us, so it gives no gain and no offset, and `snica.toml` lists those two rows in `signoff/pending` (`doc/notes/channel_solver_stops.md`). The supply rejection is set by the 10 kHz line at every corner, and it holds only 0.08 dB of margin at fast. The cooled trim output's gate sits ahead of the modulator, so supply coupling there is amplified like the detector, and its own rejection misses the 66 dB of its design table (`signoff/pending`, `trim-output-table`). The noise of the trim node at 1 kHz is 62 nV/rtHz at typ (`trim_nv_1k`, `make noise`), which the 200 kHz figure does not show. The psrr bench's operating point converged only through ngspice's transient fallback, which `signoff` notes. The last lines of these runs were `SIGNOFF FAIL` for `snica.toml`, before the stopped run was listed, and `SIGNOFF PASS` for `core.toml`. `.ci/run` on a fresh clone of commit a5b2210 with an empty HOME then took 26.8 minutes on 8 cores, gave the same channel figures and the same stopped run, and ended `SIGNOFF PASS` for `core.toml` and `SIGNOFF OPEN` for `snica.toml`. The design is not signed off: the model, the logic's bench and flow, the datasheet and three of the four planted faults are not built yet, and `signoff/pending` lists each of them.
 
 ## CPU time
 
@@ -53,7 +53,7 @@ The budget is a ratio to the first cut (commit 1542cb0), measured side by side o
 
 The psrr pair was measured before the last changes to the core's layout (dummy switches and the `vss` track); they add two dummy switches and some wiring capacitance, and the pair was not repeated. The channel's saving comes mostly from the logic bridge (`doc/notes/logic_trtol.md`): ngspice tightens `trtol` to 1 for the whole circuit once XSPICE instances are present, and the deck sets it back to 7. The psrr run's comes from its shorter ripple run and its trim run, which steps the detector towards zero (`doc/notes/psrr_startup_tail.md`).
 
-`signoff run signoff/snica.toml` on commit 09d5f50 took 28.7 minutes on 8 cores, with the channel pair above running beside it. It runs 12 channel runs, 27 psrr runs, 63 trim runs, 60 comparator runs and 8 short runs. From the single runs timed here, that is about 200 CPU minutes, so a 2-core machine of this speed would need about 100 minutes for it and could pass the 120 minutes of CI; that was not measured, and a slower machine of this kind would not. `signoff/pending` keeps this open as `ci-time`. Each bench's `minutes` is at least three times its longest single run timed here under load, which bounds a run alone from above: channel 30 against 502 s, psrr 10 against about 150 s, noise 10 against 162 s, startup 10 against 89 s, loops 5 against 59 s, trim and comparator 5 against about 10 s.
+`signoff run signoff/snica.toml` on commit 09d5f50 took 28.7 minutes on 8 cores, with the channel pair above running beside it. It runs 12 channel runs, 27 psrr runs, 63 trim runs, 60 comparator runs and 8 short runs. From the single runs timed here, that is about 200 CPU minutes, so a 2-core machine of this speed would need about 100 minutes for it, within the 120 minutes of CI. That was not measured, and a slower machine of this kind could take longer than 120 minutes. `signoff/pending` keeps this open as `ci-time`. Each bench's `minutes` is at least three times its longest single run timed here under load, which bounds a run alone from above: channel 30 against 502 s, psrr 10 against about 150 s, noise 10 against 162 s, startup 10 against 89 s, loops 5 against 59 s, trim and comparator 5 against about 10 s.
 
 ## Getting started
 

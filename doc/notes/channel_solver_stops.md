@@ -25,4 +25,4 @@ Not isolated in full. A standalone copy of each stopped run (`ngspice -b run.sp`
 
 ## Fix
 
-The channel deck sets `abstol=1e-11` and decouples `vref` with 10 pF, as the reference pin of a chip would be. An absolute current tolerance of 10 pA leaves every node voltage to converge within `reltol` (1e-3) and `vntol` (1 uV), so it loosens no voltage that a figure reads. With both, `signoff run signoff/snica.toml` on commit 09d5f50 finished eleven of the twelve channel runs. The slow corner's mismatch sample 2 still stops at 635.25 us, a rising edge of the demodulator clock, with the cause unrecorded, as it did with the 10 pF alone. That is the third recorded attempt on this stop after the trap and minbreak runs above, so the run's two rows (`offset_trimmed`, `gain_mismatch`) stay in `signoff/pending` with the figures of the other eight runs. The psrr bench keeps its own settings, because it never stopped. What is left to try is to find the device or code model that keeps the iteration from converging at that edge, for example by removing the logic's bridges from a copy of the stopped run.
+The channel deck sets `abstol=1e-11` and decouples `vref` with 10 pF, as the reference pin of a chip would be. An absolute current tolerance of 10 pA leaves every node voltage to converge within `reltol` (1e-3) and `vntol` (1 uV), so it loosens no voltage that a figure reads. With both, `signoff run signoff/snica.toml` on commit 09d5f50 finished eleven of the twelve channel runs. The slow corner's mismatch sample 2 still stops at 635.25 us, a rising edge of the demodulator clock, with the cause unrecorded, as it did with the 10 pF alone. That is the third recorded attempt on this stop after the trap and minbreak runs above, so the run's two rows (`offset_trimmed`, `gain_mismatch`) stay in `signoff/pending` with the figures of the other eight runs. The psrr bench keeps its own settings, because it never stopped. A standalone copy of that run to 640 us, made after the sign-off run, finished with `method=trap` together with `abstol=1e-11` and the 10 pF, in 342 CPU seconds; it still stopped with `abstol=1e-10` (10.70 us), with 10 ns edges on `ckd` (105.25 us) and with the logic bridges' delays at 1 ns (635.25 us, node `vref`). Trap with both changes has not been run on the whole bench. What is left to try is to find the device or code model that keeps the iteration from converging at that edge, for example by removing the logic's bridges from a copy of the stopped run.

@@ -10,7 +10,7 @@ The C-only extraction (`make pex`, `build/extracted/core.spice`, coupling summed
 
 ## Fix
 
-Each of the modulator's two rings now starts with a dummy switch (every terminal on the ring's net), so the ring stub sits beside a dummy instead of an input. The channel below the pair holds a `vss` shield track along its whole width, between the tail row's tracks and the input tracks. The dummies' drain and source pads of Metal2 were then below the layer's minimum area (DRC M2.d, four pieces), because no stub leaves a dummy. The script lengthens those pads to 0.2 by 0.745 um, and `signoff run signoff/core.toml` then passed DRC, LVS, pex, the core's row and the fault.
+Each of the modulator's two rings now starts with a dummy switch (every terminal on the ring's net), so the ring stub sits beside a dummy instead of an input. The channel below the pair holds a `vss` shield track along its whole width, between the tail row's tracks and the input tracks. The dummies' drain and source pads of Metal2 were then below the layer's minimum area (DRC M2.d, four pieces), because no stub leaves a dummy. The script lengthens those pads to 0.2 by 0.745 um on dummies narrower than 2 um (on wider ones the kit's pads are long enough, and a longer pad there would float), and `signoff run signoff/core.toml` then passed DRC, LVS, pex, the core's row and the fault.
 
 The extraction of the fixed layout gives 1.11 fF from `vdd` to `inp` and 0.69 fF to `inn`, and no coupling from `xa1_rt` above 0.1 fF to either input. The wiring capacitance of `inp` is 78.9 fF and of `inn` 70.1 fF. The `vss` loading stays uneven (20.2 fF on `inp` against 5.4 fF on `inn`); it is a capacitance to ground, which the ripple does not drive.
 
