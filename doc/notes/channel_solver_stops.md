@@ -12,6 +12,8 @@ With the cooled trim output cascoded and the extracted core in the channel, chan
 | typ, slow and fast with 10 pF on `vref` | extracted | 1 of 10 | slow sample 2 at 635.25 us |
 | typ, slow and fast with `method=trap` | extracted | 2 of 9 | slow samples at 490.25 us |
 | typ, slow and fast with `minbreak=1e-10` | extracted | 4 of 12 | every slow run, three of them in the supply ramp near 5.1 us |
+| typ, slow and fast with `method=trap`, `abstol=1e-11` and 10 pF on `vref` (commit d5773f8) | extracted | 2 of 12 | typ sample 3 at 635.25 us and the slow plain run at 10.68 us, "cause unrecorded" |
+| typ, slow and fast with 20 fF on `ckm` and `ckd` (commit 0f66b31) | extracted | 3 of 12 | slow plain at 490.25 us and sample 1 at 145.25 us (node `vref`), sample 3 at 10.71 us |
 
 The stops in the middle of a run fell on rising edges of the demodulator clock (x.25 us) or 5 ns after a logic clock edge, and the step then fell to 1.25e-19 s: the Newton iteration failed at every step size from the breakpoint on. The psrr bench, which has no supply ramp and no cosimulated logic, did not stop in any of its 27 runs at the three corners on the same design.
 
@@ -26,3 +28,16 @@ Not isolated in full. A standalone copy of each stopped run (`ngspice -b run.sp`
 ## Fix
 
 The channel deck sets `abstol=1e-11` and decouples `vref` with 10 pF, as the reference pin of a chip would be. An absolute current tolerance of 10 pA leaves every node voltage to converge within `reltol` (1e-3) and `vntol` (1 uV), so it loosens no voltage that a figure reads. With both, `signoff run signoff/snica.toml` on commit 09d5f50 finished eleven of the twelve channel runs. The slow corner's mismatch sample 2 still stops at 635.25 us, a rising edge of the demodulator clock, with the cause unrecorded, as it did with the 10 pF alone. That is the third recorded attempt on this stop after the trap and minbreak runs above, so the run's two rows (`offset_trimmed`, `gain_mismatch`) stay in `signoff/pending` with the figures of the other eight runs. The psrr bench keeps its own settings, because it never stopped. A standalone copy of that run to 640 us, made after the sign-off run, finished with `method=trap` together with `abstol=1e-11` and the 10 pF, in 342 CPU seconds; it still stopped with `abstol=1e-10` (10.70 us), with 10 ns edges on `ckd` (105.25 us) and with the logic bridges' delays at 1 ns (635.25 us, node `vref`). Trap with both changes has not been run on the whole bench. What is left to try is to find the device or code model that keeps the iteration from converging at that edge, for example by removing the logic's bridges from a copy of the stopped run.
+
+## Attempts after the fix
+
+The whole bench was run again with two changes (`signoff sim signoff/snica.toml channel --corner typ,slow,fast -j 7`, and `-j 6` for the second), and both are in the table above. Neither was kept. Trap moved the stops rather than ending them, and the 20 fF of clock wiring, which had carried a copy of the typ run through 700 us with the sparse solver and a 200 ns step cap (a setting that otherwise stopped at 65.25 us), stopped three slow runs. Standalone copies of single runs (`ngspice -b run.sp` in a copy of the run folder, with the kit's `.spiceinit`) showed the following:
+
+- Every stop in the middle of a run falls on the first nanosecond of a rising or falling edge of `ckd`, or in the first microsecond after the supply ramp. In the typ run, 11,400 of the 22,080 accepted time points are shorter than 1 ns, and they cluster in the first 10 ns of the four clock edges of each period.
+- With the sparse solver in place of KLU (`.option sparse`), the slow sample 2 that stops in the sign-off run finished to 640 us. It took about 1.2 times KLU's CPU in the same conditions. It has not been run on the whole bench.
+- With the time step capped at 200 ns instead of 100 ns, the typ run stopped at 495.251 us at node `ckd` with KLU, and at 65.25 us with the sparse solver.
+- Replacing the logic with fixed sources ended the slow stop at 10.68 us under trap. So did keeping the bridges and driving the logic buffers from fixed sources. With the bridges' high level set to the supply instead of 1.2 V, the run passed 10.68 us, but the slow sample 2 under gear still stopped at 635.25 us.
+- Running the transient a second time in the same deck after a stop, with another method, is not possible. After `reset`, the cosimulated logic does not start again, and the run hangs.
+
+The stop is therefore still unexplained. It depends on the exact path of the solution, and the changes above moved it between runs rather than removing it. The two rows stay in `signoff/pending`.
+
