@@ -28,7 +28,7 @@ vref_trim vref_source 0 dc 0.5
 rref vref_source vref_trim 1k
 xtie_low tie_low vdd 0 sg13g2_tielo
 xtie_high tie_high vdd 0 sg13g2_tiehi
-xtrim_load vdd 0 det_trim trim_node vdd 0 0 vdd ibfs_trim a1p_trim a1n_trim core
+xtrim_load vdd 0 det_trim trim_node vdd 0 0 vdd ibfs_trim a1p_trim a1n_trim cm_trim cm_trim core
 vdet_trim det_trim_source vdr_trim dc 0
 rdet_trim det_trim_source det_trim 300k
 cdet_trim det_trim 0 1p
