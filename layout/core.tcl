@@ -245,16 +245,16 @@ set rows [list \
     [concat \
         {{n 20 4 ib ib rb0 vss} {n 10 4 pref ib rb1 vss} {n 10 4 nref nref rn0 vss}} \
         {{n 2 4 nv nv vss vss} {n 2 4 nt nt vss vss} {n 2 4 ct nt vss vss} {n 2 4 ct nt vss vss}} \
-        {{n 4 4 vdd mid cf1 vss} {n 4 4 cmo vref cf2 vss}} \
+        {{n 4 4 vdd mid cf1 vss} {n 4 4 cm vref cf2 vss}} \
         [repeat 4 {n 2 4 outp nt vss vss}] {{n 20 1 vdd op outp vss} {n 2 4 gk1 fp vss vss}} \
         {{n 10 2 on gk1 fp vss} {n 10 2 op gk2 fn vss} {n 10 2 op gk2 fn vss} {n 10 2 on gk1 fp vss}} \
         {{n 2 4 gk2 fn vss vss} {n 20 1 vdd on outn vss}} [repeat 4 {n 2 4 outn nt vss vss}]] \
     [concat \
         {{p 10 2 pref pref rp0 rp0} {p 10 2 nt pref rp1 rp1} {p 10 2 nx pref rp2 rp2}} \
-        {{p 10 2 cmo cmo ru0 ru0} {p 10 2 gk1 pref rq1 rq1}} \
+        {{p 10 2 cm cm ru0 ru0} {p 10 2 gk1 pref rq1 rq1}} \
         [list $tail_dummy] [repeat 34 {p 10 2 st pref rt rt}] [list $tail_dummy] \
         {{p 10 2 gk2 pref rq2 rq2}} \
-        {{p 10 2 on cmi ru1 ru1} {p 10 2 op cmi ru2 ru2} {p 10 2 op cmi ru2 ru2} {p 10 2 on cmi ru1 ru1}}] \
+        {{p 10 2 on cm ru1 ru1} {p 10 2 op cm ru2 ru2} {p 10 2 op cm ru2 ru2} {p 10 2 on cm ru1 ru1}}] \
     [concat $modulator [list $pair_dummy] $pair [list $pair_dummy]] \
     [concat \
         [resistor rb0 0.5 77 rb0 vss] [resistor rb1 0.5 154 rb1 vss] [resistor rn0 0.5 129 rn0 vss] \
@@ -458,7 +458,7 @@ foreach item $risers {
 
 # Label the ports on their first track
 set index 0
-foreach net {vdd vss det trim p1 p1b p2 p2b ib outp outn cmo cmi} {
+foreach net {vdd vss det trim p1 p1b p2 p2b ib outp outn} {
     set channel [lindex $net_channels($net) 0]
     lassign $track_row($channel,$net) - low high
     set ty [track_y $channel $net]
