@@ -12,38 +12,56 @@ which runs two samples of each seed at every corner and ripple frequency.
 
 ## Results
 
-Seeds 7, 11 and 12 have not been run with this bench or on the merged design. The table below is the last record, made with the bench of commit 4ee6f20 (a 100 us trim run with the step at 30 us and a 150 us ripple run read from 50 to 150 us), before the two-level DAC, the cooled trim output and the quieter first stage were merged. Its figures above about 110 dB may be set by the start-up tail that the old window read, rather than by ripple. Every figure comes from the schematic, in runs on 2026-12-23 between 06:45 and 07:40 UTC with the psrr deck of commit 4ee6f20 (unchanged through aff7dfa) of `signoff sim signoff/snica.toml psrr -j 1 --corner CORNER --samples 2 --seed 7 --at fripple=RIPPLE`, one run for each corner and ripple frequency. Each run also made the plain run without mismatch, listed as sample "none".
+The table below comes from `make psrr-seeds JOBS=4` (seeds 11 and 12) at commit 3b18715 on 2026-12-23, in runs that ended between 23:18 UTC and 00:20 UTC. Each make step is `signoff sim signoff/snica.toml psrr -j 4 --corner typ,slow,fast --samples 2 --seed SEED --at fripple=RIPPLE`. The core is simulated from its extracted layout and the other blocks from their schematics. The runs of seed 11 also made the plain run without mismatch, listed as sample "none". The same runs of seed 12 repeated those plain runs exactly and are not listed again. Seed 7 was not run again.
 
-| Ripple | Corner | Sample | Code | Rejection (dB) | Worst line (kHz) | Gain (dB) | Residual (uV) |
-|---|---|---|---|---|---|---|---|
-| 10 kHz | typ | 70001 | 64 | 119.0 | 10 | 61.09 | 9.3 |
-| 10 kHz | typ | 70002 | 64 | 115.9 | 10 | 61.13 | -3.9 |
-| 10 kHz | typ | none | 64 | 118.3 | 10 | 61.16 | -0.0 |
-| 10 kHz | slow | 70001 | 65 | 91.9 | 10 | 55.89 | -3.4 |
-| 10 kHz | slow | 70002 | 64 | 92.0 | 10 | 55.92 | -7.1 |
-| 10 kHz | slow | none | 64 | 92.7 | 10 | 55.95 | -0.4 |
-| 10 kHz | fast | 70001 | 65 | 94.9 | 10 | 56.44 | 1.5 |
-| 10 kHz | fast | 70002 | 64 | 91.8 | 10 | 56.53 | -1.5 |
-| 10 kHz | fast | none | 64 | 95.1 | 10 | 56.50 | 7.1 |
-| 190 kHz | typ | 70001 | 64 | 76.0 | 10 | 61.09 | 9.3 |
-| 190 kHz | typ | 70002 | 64 | 78.6 | 10 | 61.13 | -3.9 |
-| 190 kHz | typ | none | 64 | 125.6 | 190 | 61.16 | -0.0 |
-| 190 kHz | slow | 70001 | 65 | 72.4 | 10 | 55.89 | -3.4 |
-| 190 kHz | slow | 70002 | 64 | 74.9 | 10 | 55.92 | -7.1 |
-| 190 kHz | slow | none | 64 | 113.5 | 190 | 55.95 | -0.4 |
-| 190 kHz | fast | 70001 | 65 | 74.3 | 10 | 56.44 | 1.5 |
-| 190 kHz | fast | 70002 | 64 | 75.9 | 10 | 56.53 | -1.4 |
-| 190 kHz | fast | none | 64 | 109.4 | 190 | 56.50 | 7.1 |
-| 1.1 MHz | typ | 70001 | 64 | 94.8 | 1100 | 61.09 | 9.3 |
-| 1.1 MHz | typ | 70002 | 64 | 118.3 | 1100 | 61.13 | -3.9 |
-| 1.1 MHz | typ | none | 64 | 122.7 | 300 | 61.16 | -0.0 |
-| 1.1 MHz | slow | 70001 | 65 | stopped at 136.25 us | | 55.89 | |
-| 1.1 MHz | slow | 70002 | 64 | 103.1 | 100 | 55.92 | -7.1 |
-| 1.1 MHz | slow | none | 64 | 104.5 | 100 | 55.95 | -0.4 |
-| 1.1 MHz | fast | 70001 | 65 | 95.4 | 1100 | 56.44 | 1.4 |
-| 1.1 MHz | fast | 70002 | 64 | 101.1 | 100 | 56.53 | -1.5 |
-| 1.1 MHz | fast | none | 64 | 101.0 | 100 | 56.50 | 7.1 |
+The core of commit 3b18715 brought the first stage's common-mode loop out as two pins, joined in the parent. That change was withdrawn afterwards, and the design returned to the core of commit d5773f8, which has the same devices and connections and ties that net inside. These runs were not repeated on the core of commit d5773f8. The sign-off run's own two samples at each corner and frequency are in the README.
 
-The lowest figure with mismatch is 72.4 dB (slow corner, 190 kHz ripple, sample 70001), 12.4 dB above the limit. At 190 kHz every mismatch sample's worst line is the 10 kHz beat of the ripple with the chopper, which the plain runs reject by 35 to 50 dB more, so mismatch sets this figure.
+| Ripple | Corner | Seed | Sample | Code | Rejection (dB) | Worst line (kHz) | Gain (dB) | Residual (uV) |
+|---|---|---|---|---|---|---|---|---|
+| 10 kHz | typ | 11 | none | 66 | 63.8 | 10 | 62.11 | 0.5 |
+| 10 kHz | typ | 11 | 110001 | 68 | 63.7 | 10 | 62.14 | -3.7 |
+| 10 kHz | typ | 11 | 110002 | 76 | 63.9 | 10 | 62.27 | -2.4 |
+| 10 kHz | slow | 11 | none | 55 | 61.5 | 10 | 55.63 | 4.4 |
+| 10 kHz | slow | 11 | 110001 | 57 | 61.4 | 10 | 55.65 | 6.3 |
+| 10 kHz | slow | 11 | 110002 | 64 | 61.3 | 10 | 55.43 | 3.0 |
+| 10 kHz | fast | 11 | none | 67 | 60.1 | 10 | 58.86 | -2.7 |
+| 10 kHz | fast | 11 | 110001 | 68 | 60.0 | 10 | 58.80 | -5.7 |
+| 10 kHz | fast | 11 | 110002 | 78 | 60.4 | 10 | 58.99 | 7.3 |
+| 190 kHz | typ | 11 | none | 66 | 73.5 | 10 | 62.11 | 0.4 |
+| 190 kHz | typ | 11 | 110001 | 68 | 69.9 | 10 | 62.14 | -3.7 |
+| 190 kHz | typ | 11 | 110002 | 76 | 71.0 | 10 | 62.27 | -2.4 |
+| 190 kHz | slow | 11 | none | 55 | 70.1 | 10 | 55.63 | 4.4 |
+| 190 kHz | slow | 11 | 110001 | 57 | 66.1 | 10 | 55.65 | 6.3 |
+| 190 kHz | slow | 11 | 110002 | 64 | 66.1 | 10 | 55.43 | 2.9 |
+| 190 kHz | fast | 11 | none | 67 | 74.0 | 10 | 58.86 | -3.0 |
+| 190 kHz | fast | 11 | 110001 | 68 | 70.0 | 10 | 58.80 | -5.9 |
+| 190 kHz | fast | 11 | 110002 | 78 | 67.7 | 10 | 58.99 | 7.1 |
+| 1.1 MHz | typ | 11 | none | 66 | 118.7 | 100 | 62.11 | 0.4 |
+| 1.1 MHz | typ | 11 | 110001 | 68 | 102.6 | 1100 | 62.14 | -3.7 |
+| 1.1 MHz | typ | 11 | 110002 | 76 | 91.8 | 1100 | 62.27 | -2.4 |
+| 1.1 MHz | slow | 11 | none | 55 | 103.4 | 100 | 55.63 | 4.6 |
+| 1.1 MHz | slow | 11 | 110001 | 57 | 93.0 | 1100 | 55.65 | 6.5 |
+| 1.1 MHz | slow | 11 | 110002 | 64 | 81.6 | 1100 | 55.43 | 4.0 |
+| 1.1 MHz | fast | 11 | none | 67 | 110.0 | 100 | 58.86 | -2.9 |
+| 1.1 MHz | fast | 11 | 110001 | 68 | 104.6 | 1100 | 58.80 | -5.8 |
+| 1.1 MHz | fast | 11 | 110002 | 78 | 93.3 | 1100 | 58.99 | 6.3 |
+| 10 kHz | typ | 12 | 120001 | 71 | 63.8 | 10 | 62.09 | -5.6 |
+| 10 kHz | typ | 12 | 120002 | 47 | 64.2 | 10 | 62.39 | 5.3 |
+| 10 kHz | slow | 12 | 120001 | 59 | 61.2 | 10 | 55.27 | 1.1 |
+| 10 kHz | slow | 12 | 120002 | 38 | 62.0 | 10 | 56.20 | -10.2 |
+| 10 kHz | fast | 12 | 120001 | 74 | 60.4 | 10 | 59.00 | -1.0 |
+| 10 kHz | fast | 12 | 120002 | 46 | 60.2 | 10 | 59.06 | -7.0 |
+| 190 kHz | typ | 12 | 120001 | 71 | 71.3 | 10 | 62.09 | -5.6 |
+| 190 kHz | typ | 12 | 120002 | 47 | 75.5 | 10 | 62.39 | 5.2 |
+| 190 kHz | slow | 12 | 120001 | 59 | 68.4 | 10 | 55.27 | 1.1 |
+| 190 kHz | slow | 12 | 120002 | 38 | 73.6 | 10 | 56.20 | -10.3 |
+| 190 kHz | fast | 12 | 120001 | 74 | 70.7 | 10 | 59.00 | -1.2 |
+| 190 kHz | fast | 12 | 120002 | 46 | 71.1 | 10 | 59.06 | -7.2 |
+| 1.1 MHz | typ | 12 | 120001 | 71 | 106.8 | 1100 | 62.09 | -5.6 |
+| 1.1 MHz | typ | 12 | 120002 | 47 | 117.9 | 1100 | 62.39 | 5.3 |
+| 1.1 MHz | slow | 12 | 120001 | 59 | 96.6 | 1100 | 55.27 | 1.9 |
+| 1.1 MHz | slow | 12 | 120002 | 38 | 104.2 | 100 | 56.20 | -10.7 |
+| 1.1 MHz | fast | 12 | 120001 | 74 | 108.1 | 1100 | 59.00 | -1.7 |
+| 1.1 MHz | fast | 12 | 120002 | 46 | 109.5 | 100 | 59.06 | -6.7 |
 
-Sample 70001 at the slow corner with 1.1 MHz ripple stopped with `timestep too small` on node `det_source` at 136.25 us, the start of a demodulator clock edge, in its ripple run (see `slow_corner_steps.md`). Its trim run had finished and chosen code 65. The deck now caps the step of the ripple run at 50 ns, and with that cap the same sample gave 86.3 dB (a scratch copy of the deck, schematic). The other figures above come from the uncapped ripple run and were not repeated with the cap. `make psrr-seeds` with seed 11 was started and stopped before it gave a figure, so seeds 11 and 12 have not been run.
+Every sample meets 60 dB. The 10 kHz line sets the figure at every corner, with and without mismatch, and mismatch moves it by at most 0.5 dB. The lowest figure is 60.0 dB (60.003 dB, fast corner, 10 kHz ripple, sample 110001), which leaves no margin. That line comes from the cooled trim output's supply coupling through the bias voltage `pb` (`notes/trim_supply_coupling.md`), which is common to every sample. At 190 kHz the worst line is the 10 kHz beat of the ripple with the chopper, and mismatch moves it by -6.3 to +3.5 dB against the plain run, to 66.1 dB at worst. At 1.1 MHz every sample gives at least 81.6 dB. No run stopped.

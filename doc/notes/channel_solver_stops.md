@@ -14,6 +14,7 @@ With the cooled trim output cascoded and the extracted core in the channel, chan
 | typ, slow and fast with `minbreak=1e-10` | extracted | 4 of 12 | every slow run, three of them in the supply ramp near 5.1 us |
 | typ, slow and fast with `method=trap`, `abstol=1e-11` and 10 pF on `vref` (commit d5773f8) | extracted | 2 of 12 | typ sample 3 at 635.25 us and the slow plain run at 10.68 us, "cause unrecorded" |
 | typ, slow and fast with 20 fF on `ckm` and `ckd` (commit 0f66b31) | extracted | 3 of 12 | slow plain at 490.25 us and sample 1 at 145.25 us (node `vref`), sample 3 at 10.71 us |
+| typ, slow and fast, core with the common-mode loop brought out as two pins (commit 0a80d8b, `signoff run signoff/snica.toml`) | extracted | 5 of 12 | typ samples 2 and 3 and all three slow samples, at 10.44, 65.25 and 165.25 us |
 
 The stops in the middle of a run fell on rising edges of the demodulator clock (x.25 us) or 5 ns after a logic clock edge, and the step then fell to 1.25e-19 s: the Newton iteration failed at every step size from the breakpoint on. The psrr bench, which has no supply ramp and no cosimulated logic, did not stop in any of its 27 runs at the three corners on the same design.
 
@@ -40,4 +41,6 @@ The whole bench was run again with two changes (`signoff sim signoff/snica.toml 
 - Running the transient a second time in the same deck after a stop, with another method, is not possible. After `reset`, the cosimulated logic does not start again, and the run hangs.
 
 The stop is therefore still unexplained. It depends on the exact path of the solution, and the changes above moved it between runs rather than removing it. The two rows stay in `signoff/pending`.
+
+The core was also redrawn once with the first stage's common-mode loop brought out as two pins (`cmo`, `cmi`) and joined in the parent, so that the loops bench could open the loop at the extracted core. It has the same devices and connections, and only that net is routed differently. With it, five of the twelve channel runs of the sign-off run stopped, all at the start of a `ckd` edge or just after the supply ramp, against one with the core of commit d5773f8. That change was withdrawn to keep the channel's coverage, and `modulator` and `first_stage` stay in the library's cells (`signoff/pending`, `core-cells`).
 
