@@ -127,7 +127,7 @@ The plan was revised after the first transistor-level cut (cooled trim output, t
      - The cooled amplifier's gate is the only gate on the trim node, so supply coupling there is chopped and amplified like the detector. A pair in a well at ``vdd`` or a plain tail gives 40 to 50 dB.
      - Blocks the supply-rejection row
      - The pair sits in its own well tied to its sources, the tail is cascoded, and the output stage and the 1 pF are referred to ``vss``.
-     - Project row ``psrr_mismatch``: ``psrr`` with two fixed-seed mismatch samples at every corner and ripple frequency, each trimmed first. The cooled output's own rejection misses 66 dB at 190 kHz and 1.1 MHz in scratch decks, listed in ``signoff/pending`` as ``trim-output-table``.
+     - Project row ``psrr_mismatch``: ``psrr`` with two fixed-seed mismatch samples at every corner and ripple frequency, each trimmed first. The cooled output's own rejection misses 66 dB at every frequency in scratch decks, because the bias voltage of its tail moves with the supply, and that also sets the channel's 10 kHz line (``doc/notes/trim_supply_coupling.md``, ``trim-output-table`` in ``signoff/pending``). Two more seeds are recorded in ``doc/psrr_seeds.md``, 60.0 dB at worst.
    * - 13
      - In a two-level decoder whose coarse tree carries the fine string's current, four series switches make every eighth step 1.53 LSB, and about one part in eight ends at 31 uV.
      - Misses the offset row for some parts
@@ -137,4 +137,4 @@ The plan was revised after the first transistor-level cut (cooled trim output, t
      - A 0.75 ms channel run of 5 CPU minutes is out of reach, because removing the whole DAC still leaves about 55 % of the first cut's time.
      - CPU budget margin
      - ``enable`` 20 us after the ramp, ``done`` 550 us later, the step 40 us after ``done`` (the released half step must settle first) and a run of 0.70 ms. The budget is a ratio to the first cut (at most 40 %), measured side by side on one machine.
-     - The CPU table of the README, measured side by side against the first cut on one machine.
+     - The CPU table of the README, measured side by side against the first cut on one machine. Two pairs gave 0.40 to 0.42 for each bench, over the limit, listed in ``signoff/pending`` as ``ci-time``.
