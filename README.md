@@ -40,7 +40,7 @@ These figures come from `signoff run signoff/snica.toml` and `signoff run signof
 | First-stage gain, core bench (dB) | 35 to 39 | 36.6 | 35.5 | 37.5 | met on the extracted layout |
 | Settling of the 300 uV step to 1 % (us) | | 58.7 | 63.9 | 46.4 | |
 
-The slow corner's mismatch sample 2 stops with `timestep too small` at 635.25 us, so it gives no gain and no offset, and `snica.toml` lists those two rows in `signoff/pending` (`doc/notes/channel_solver_stops.md`). The supply rejection is set by the 10 kHz line at every corner, and it holds only 0.08 dB of margin at fast. That line comes from the cooled trim output: the bias voltage `pb` of its tail moves with the supply, and its gate sits ahead of the modulator, so the ripple there is amplified like the detector (with the trim output and its own copy of the bias on a clean supply, the fast 10 kHz figure rises to 98.7 dB in a scratch run). Its own rejection misses the 66 dB of its design table (`signoff/pending`, `trim-output-table`, `doc/notes/trim_supply_coupling.md`). Two more mismatch seeds hold 60 dB at every corner and frequency, at 60.0 dB at worst (`doc/psrr_seeds.md`), and the crossings of the corners are recorded in `doc/crossings.md`. The noise of the trim node at 1 kHz is 62 nV/rtHz at typ (`trim_nv_1k`, `make noise`), which the 200 kHz figure does not show. The psrr bench's operating point converged only through ngspice's transient fallback, which `signoff` notes. The last lines of these runs were `SIGNOFF FAIL` for `snica.toml`, before the stopped run was listed, and `SIGNOFF PASS` for `core.toml`. `.ci/run` on a fresh clone of commit a5b2210 with an empty HOME then took 26.8 minutes on 8 cores, gave the same channel figures and the same stopped run, and ended `SIGNOFF PASS` for `core.toml` and `SIGNOFF OPEN` for `snica.toml`. The design is not signed off: the model, the logic's bench and flow, the datasheet and three of the four planted faults are not built yet, and `signoff/pending` lists each of them.
+The slow corner's mismatch sample 2 stops with `timestep too small` at 635.25 us, so it gives no gain and no offset, and `snica.toml` lists those two rows in `signoff/pending` (`doc/notes/channel_solver_stops.md`). The supply rejection is set by the 10 kHz line at every corner, and it holds only 0.08 dB of margin at fast. That line comes from the cooled trim output: the bias voltage `pb` of its tail moves with the supply, and its gate sits ahead of the modulator, so the ripple there is amplified like the detector (with the trim output and its own copy of the bias on a clean supply, the fast 10 kHz figure rises to 98.7 dB in a scratch run). Its own rejection misses the 66 dB of its design table (`signoff/pending`, `trim-output-table`, `doc/notes/trim_supply_coupling.md`). Two more mismatch seeds hold 60 dB at every corner and frequency, at 60.0 dB at worst (`doc/psrr_seeds.md`), and the crossings of the corners are recorded in `doc/crossings.md`. The noise of the trim node at 1 kHz is 62 nV/rtHz at typ (`trim_nv_1k`, `make noise`), which the 200 kHz figure does not show. The psrr bench's operating point converged only through ngspice's transient fallback, which `signoff` notes. The last lines of these runs were `SIGNOFF FAIL` for `snica.toml`, before the stopped run was listed, and `SIGNOFF PASS` for `core.toml`. `.ci/run` on fresh clones of commits a5b2210 and 674f0bc with an empty HOME then gave the same channel figures and the same stopped run, and ended `SIGNOFF PASS` for `core.toml` and `SIGNOFF OPEN` for `snica.toml`. The design is not signed off: the model, the logic's bench and flow, the datasheet and three of the four planted faults are not built yet, and `signoff/pending` lists each of them.
 
 ## CPU time
 
@@ -55,7 +55,7 @@ The budget is a ratio to the first cut (commit 1542cb0), measured side by side o
 
 Commits d5773f8 and 154f08d have the same circuit and decks. Both benches sit at or just over the limit of 0.40, and `signoff/pending` keeps this open as `ci-time`. An earlier pair on commit 09d5f50, before the core's dummy switches and `vss` track were drawn, gave 0.39 and 0.34. The channel's saving comes mostly from the logic bridge (`doc/notes/logic_trtol.md`): ngspice tightens `trtol` to 1 for the whole circuit once XSPICE instances are present, and the deck sets it back to 7. The psrr run's comes from its shorter ripple run and its trim run, which steps the detector towards zero (`doc/notes/psrr_startup_tail.md`). Half of the channel run's time points fall in the first 10 ns of the four clock edges of each period. A longer step cap between the edges stopped runs, so it was not kept (`doc/notes/channel_solver_stops.md`).
 
-`signoff run signoff/snica.toml` runs 12 channel runs, 27 psrr runs, 63 trim runs, 60 comparator runs and 8 short runs. From the single runs timed here, that is about 230 CPU minutes. A whole run on commit 0a80d8b, whose core was later withdrawn and in which five channel runs stopped early, used 206 CPU minutes by `/usr/bin/time` and took 47 minutes on 8 cores beside other work. A 2-core machine of this speed would therefore need about 115 minutes, over the 100 minutes aimed for and close to the 120 minutes of CI. This is an estimate, not a measurement on 2 cores, and it is listed in `signoff/pending`. Each bench's `minutes` is at least three times its longest single run timed here: channel 35 against 671 s, psrr 10 against 160 s, noise 10 against 162 s, startup 10 against 89 s, loops 5 against 59 s, trim and comparator 5 against about 10 s.
+`signoff run signoff/snica.toml` runs 12 channel runs, 27 psrr runs, 63 trim runs, 60 comparator runs and 8 short runs. `.ci/run` on a fresh clone of commit 674f0bc with an empty HOME, with nothing else running on this machine, took 26.2 minutes on 8 cores and 201 CPU minutes in all by `/usr/bin/time` (the build, the tests and both sign-off runs, with the one stopped channel run ending at 635 of its 700 us). Split over 2 cores, that is about 101 minutes, more once the runs do not pack evenly, so a 2-core machine of this speed would need a little over 100 minutes, within the 120 minutes of CI but not under the 100 aimed for. This is an estimate, not a measurement on 2 cores, and it is listed in `signoff/pending`. Each bench's `minutes` is at least three times its longest single run timed here: channel 35 against 671 s, psrr 10 against 160 s, noise 10 against 162 s, startup 10 against 89 s, loops 5 against 59 s, trim and comparator 5 against about 10 s.
 
 ## Getting started
 
