@@ -137,4 +137,4 @@ The plan was revised after the first transistor-level cut (cooled trim output, t
      - A 0.75 ms channel run of 5 CPU minutes is out of reach, because removing the whole DAC still leaves about 55 % of the first cut's time.
      - CPU budget margin
      - ``enable`` 20 us after the ramp, ``done`` 550 us later, the step 40 us after ``done`` (the released half step must settle first) and a run of 0.70 ms. The budget is a ratio to the first cut (at most 40 %), measured side by side on one machine.
-     - The CPU table of the README, measured side by side against the first cut on one machine. Two pairs gave 0.40 to 0.42 for each bench, over the limit, listed in ``signoff/pending`` as ``ci-time``.
+     - The CPU table of the README, measured side by side against the first cut on one machine. Two pairs gave 0.408 and 0.424 for the channel and 0.415 and 0.399 for psrr, at or over the limit, listed in ``signoff/pending`` as ``ci-time``.
