@@ -10,7 +10,7 @@ SIM = signoff sim $(CONFIG)
 LEAVES := $(basename $(notdir $(wildcard cells/xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all deps netlist rtl sim cal psrr noise loops startup comparator test signoff crossings psrr-seeds clean layout drc lvs pex picture
+.PHONY: all deps netlist rtl sim cal psrr noise loops startup comparator test signoff crossings psrr-seeds channel-seeds clean layout drc lvs pex picture
 
 all: deps netlist rtl
 
@@ -60,7 +60,7 @@ doc/core_layout.png: build/layout/core.gds layout/picture.py
 	$(PYTHON) layout/picture.py $< $@
 
 # every bench simulates the extracted core
-sim cal psrr noise loops startup comparator signoff crossings psrr-seeds: layout
+sim cal psrr noise loops startup comparator signoff crossings psrr-seeds channel-seeds: layout
 
 # regenerate the leaf schematics
 .PHONY: schematics
@@ -78,9 +78,9 @@ build/rtl/snica_cal.vvp: rtl/snica_cal.sv
 sim: all
 	$(SIM) channel --corner $(CORNER) --samples 0
 
-# calibration with one fixed-seed mismatch sample
+# calibration with the plain run and two fixed-seed mismatch samples
 cal: all
-	$(SIM) channel --corner $(CORNER) --samples 1 --seed $(SEED)
+	$(SIM) channel -j 3 --corner $(CORNER) --samples 2 --seed $(SEED) --out build/cal
 
 # supply rejection at the three ripple frequencies
 psrr: all
@@ -127,6 +127,16 @@ psrr-seeds: all
 			--out build/psrr_seeds/$$seed-$$ripple || status=1; \
 	done; done; \
 	cat build/psrr_seeds/*/spec/table.md; exit $$status
+
+# channel runs on mismatch seeds that CI does not use, outside CI
+CHANNEL_SEED ?= 21
+CHANNEL_SAMPLES ?= 12
+
+channel-seeds: all
+	$(SIM) channel -j $(JOBS) --corner typ,slow,fast --samples $(CHANNEL_SAMPLES) --seed $(CHANNEL_SEED) \
+		--out build/channel_seeds/$(CHANNEL_SEED); \
+	status=$$?; $(PYTHON) -m snica.seed_record build/channel_seeds/$(CHANNEL_SEED) build/channel_seeds/$(CHANNEL_SEED)/runs.md || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
