@@ -18,7 +18,7 @@ C {iopin.sym} 1500 -680 0 0 {name=p10 lab=fb}
 T {out and fb are joined outside, which leaves a loop probe point} 1250 -650 0 0 0.25 0.25 {}
 T {tail bias, filtered, referred to vdd} -900 -500 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} -700 -380 0 0 {name=RPB w=0.5e-6 l=300e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -700 -410 0 0 {name=l1 lab=pdi}
+C {lab_pin.sym} -700 -410 0 0 {name=l1 lab=pb}
 C {lab_pin.sym} -700 -350 0 0 {name=l2 lab=pbf}
 T {1 M, with CPB keeps bias noise off the tails} -675 -425 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -600 -380 0 0 {name=CPB model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
@@ -146,7 +146,7 @@ C {sg13g2_pr/rppd.sym} 800 -480 0 0 {name=RB w=0.5e-6 l=65.3e-6 model=rppd body=
 C {lab_pin.sym} 800 -510 0 0 {name=l66 lab=vlr}
 C {lab_pin.sym} 800 -450 0 0 {name=l67 lab=vss}
 T {33 k, same ratio as the DAC string} 825 -525 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 950 -300 0 0 {name=RL w=1e-6 l=56.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 950 -300 0 0 {name=RL w=1e-6 l=62.55e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 950 -330 0 0 {name=l68 lab=out}
 C {lab_pin.sym} 950 -270 0 0 {name=l69 lab=vlr}
 T {gain-setting load, gm x RL = 15} 975 -345 0 0 0.25 0.25 {}
@@ -159,49 +159,3 @@ C {sg13g2_pr/cap_cmim.sym} 1350 -250 0 0 {name=CT model=cap_cmim w=23.6e-6 l=23.
 C {lab_pin.sym} 1350 -280 0 0 {name=l72 lab=trim}
 C {lab_pin.sym} 1350 -220 0 0 {name=l73 lab=vss}
 T {0.84 pF, the gate makes up 1 pF} 1375 -295 0 0 0.25 0.25 {}
-T {tail reference: vlr across RR, into a diode referred to vdd} -900 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -860 120 0 0 {name=MOT l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -840 90 0 1 {name=l78 lab=vdd}
-C {lab_pin.sym} -880 120 0 0 {name=l79 lab=pb}
-C {lab_pin.sym} -840 150 0 1 {name=l80 lab=so}
-C {lab_pin.sym} -840 120 0 1 {name=l81 lab=vdd}
-T {1 uA} -810 75 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -860 240 0 0 {name=MOA l=20u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -840 210 0 1 {name=l82 lab=so}
-C {lab_pin.sym} -880 240 0 0 {name=l83 lab=vlr}
-C {lab_pin.sym} -840 270 0 1 {name=l84 lab=oa}
-C {lab_pin.sym} -840 240 0 1 {name=l85 lab=so}
-C {sg13g2_pr/sg13_lv_pmos.sym} -700 240 0 0 {name=MOB l=20u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -680 210 0 1 {name=l86 lab=so}
-C {lab_pin.sym} -720 240 0 0 {name=l87 lab=src}
-C {lab_pin.sym} -680 270 0 1 {name=l88 lab=og}
-C {lab_pin.sym} -680 240 0 1 {name=l89 lab=so}
-C {sg13g2_pr/sg13_lv_nmos.sym} -860 360 0 0 {name=MOC l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -840 330 0 1 {name=l90 lab=oa}
-C {lab_pin.sym} -880 360 0 0 {name=l91 lab=oa}
-C {lab_pin.sym} -840 390 0 1 {name=l92 lab=vss}
-C {lab_pin.sym} -840 360 0 1 {name=l93 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 360 0 0 {name=MOD l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -680 330 0 1 {name=l94 lab=og}
-C {lab_pin.sym} -720 360 0 0 {name=l95 lab=oa}
-C {lab_pin.sym} -680 390 0 1 {name=l96 lab=vss}
-C {lab_pin.sym} -680 360 0 1 {name=l97 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -580 360 0 0 {name=COG model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -580 330 0 0 {name=l98 lab=og}
-C {lab_pin.sym} -580 390 0 0 {name=l99 lab=vss}
-T {dominant pole} -555 315 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -460 120 0 0 {name=MRP l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -440 90 0 1 {name=l100 lab=vdd}
-C {lab_pin.sym} -480 120 0 0 {name=l101 lab=pdi}
-C {lab_pin.sym} -440 150 0 1 {name=l102 lab=pdi}
-C {lab_pin.sym} -440 120 0 1 {name=l103 lab=vdd}
-T {1 uA unit, as MT1's} -410 75 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -460 240 0 0 {name=MRN l=2u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -440 210 0 1 {name=l104 lab=pdi}
-C {lab_pin.sym} -480 240 0 0 {name=l105 lab=og}
-C {lab_pin.sym} -440 270 0 1 {name=l106 lab=src}
-C {lab_pin.sym} -440 240 0 1 {name=l107 lab=vss}
-C {sg13g2_pr/rppd.sym} -300 300 0 0 {name=RR[9:0] w=0.5e-6 l=39.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -300 270 0 0 {name=l108 lab=src,r[9:1]}
-C {lab_pin.sym} -300 330 0 0 {name=l109 lab=r[9:1],vss}
-T {200 k, sets 1 uA at vlr} -275 255 0 0 0.25 0.25 {}
