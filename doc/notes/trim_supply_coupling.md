@@ -31,7 +31,7 @@ The other rows come from `signoff sim signoff/snica.toml trim loops --corner typ
 
 Mismatch moves the rejection by less than 0.7 dB, so the coupling is a common-mode effect and not one of matching. With the DAC and the modulator on the rippled supply too, the rejection at 1.1 MHz falls to 46.4 to 47.0 dB, because the supply of the DAC and modulator alone gives 54 to 55 dB there. The input pair makes 57 to 62 % of the noise power (15.1 to 15.7 nV/rtHz on its own), the NMOS mirror about 22 %, and the DAC and its pair most of the rest.
 
-Rf follows rhigh by about +33 % and -34 % at the slow and fast corners, so holding the output resistance within 10 % of 300 kOhm takes a gain of about -18 and -10 there. The gain row as written and the output resistance row can't both hold over that spread. Note also that the `trim_rout` row runs the plain netlist only, while mismatch samples fall outside 270 to 330 kOhm at typ and slow.
+Rf follows rhigh by about +33 % and -34 % at the slow and fast corners, so holding the output resistance within 10 % of 300 kOhm takes a gain of about -18 and -10 there. The gain row as written and the output resistance row can't both hold over that spread. The `trim_rout` row now holds every mismatch sample, and samples fall outside 270 to 330 kOhm at typ and slow (see the note on the output resistance over corners).
 
 ## Cause
 
