@@ -59,7 +59,7 @@ picture: doc/core_layout.png
 doc/core_layout.png: build/layout/core.gds layout/picture.py
 	$(PYTHON) layout/picture.py $< $@
 
-# every bench simulates the extracted core
+# benches holding core simulate its extraction
 sim cal psrr noise loops startup comparator signoff crossings psrr-seeds channel-seeds: layout
 
 # regenerate the leaf schematics

@@ -16,14 +16,14 @@ The detector signal is modulated to 200 kHz, amplified by a resistively degenera
 
 ## Results
 
-These figures come from `signoff run signoff/snica.toml` and `signoff run signoff/core.toml` on commit 09d5f50, on this machine (AMD EPYC, 8 cores) on 2026-12-23. Every bench simulates the core (modulator and first stage) from its drawn layout, extracted with capacitance only, and the other blocks from their schematic netlists; `signoff` labels these rows "schematic" because most of the channel still is. The first-stage row comes from the extracted core alone. The channel bench runs the whole channel with the calibration logic as RTL. The offset rows use three fixed-seed mismatch samples at each corner, and the gain rows also hold the plain run.
+These figures come from `signoff run signoff/snica.toml` and `signoff run signoff/core.toml` on commit 09d5f50, on this machine (AMD EPYC, 8 cores) on 2026-12-23. Most benches simulate the core (modulator and first stage) from its drawn layout, extracted with capacitance only, and every other block from its schematic netlist. `signoff` labels these rows "schematic" because most of the channel still is. The first-stage row comes from the extracted core alone. The channel bench runs the whole channel with the calibration logic as RTL. The offset rows use three fixed-seed mismatch samples at each corner, and the gain rows also hold the plain run.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
 | Channel gain at 300 uV (dB) | 54 to 63 | 62.0 | 55.4 | 58.7 | met |
 | Gain of the mismatch runs (dB) | 54 to 63 | 62.0 to 62.1 | 55.3, 55.5, no value | 58.7 to 58.8 | one run stopped, pending |
 | Offset after trim (uV), 3 samples | +-30 | -1.5, -1.7, 0.1 | 5.3, no value, 3.3 | -7.3, -4.7, -7.8 | one run stopped, pending |
-| Offset before trim (uV), 3 samples | reported | 100, -208, -387 | -137, no value, -610 | 91, -182, -341 | reported |
+| Offset before trim (uV), 3 samples | -1100 to 1100 | 100, -208, -387 | -137, no value, -610 | 91, -182, -341 | one run stopped, pending |
 | Trim code, plain run and 3 samples | | 66; 69, 54, 45 | 55; 57, none, 34 | 67; 69, 55, 47 | |
 | Calibration done after enable (us) | at most 600 | 550 | | | met |
 | Power (uW) | at most 350 at typ | 336 | 221 to 227 | 539 to 547 | met |
@@ -35,12 +35,24 @@ These figures come from `signoff run signoff/snica.toml` and `signoff run signof
 | Start-up after the supply ramp (us) | at most 100 | 0.37 | 0.38 | 0.37 | met |
 | Comparator offset sigma, 20 samples (mV) | at most 5 (design 2.5) | 1.71 | 1.57 | 1.96 | met |
 | Trim output offset sigma, 20 samples (uV) | at most 300 | 169 | 171 | 165 | met, second attempt |
-| Trim output resistance (kOhm) | 270 to 330 | 271.0 | 329.4 | 280.4 | met |
+| Trim output resistance, plain run (kOhm) | 270 to 330 | 271.0 | 329.4 | 280.4 | |
+| Trim output resistance, 20 samples (kOhm) | 270 to 330 | 267.7 to 274.6 | 324.1 to 334.5 | 278.0 to 283.6 | missed, pending |
 | Trim steps over 128 codes, 20 samples (LSB) | 0.9 to 1.1 | 0.978 to 1.031 | 0.969 to 1.044 | 0.971 to 1.024 | met |
 | First-stage gain, core bench (dB) | 35 to 39 | 36.6 | 35.5 | 37.5 | met on the extracted layout |
 | Settling of the 300 uV step to 1 % (us) | | 58.7 | 63.9 | 46.4 | |
 
-The slow corner's mismatch sample 2 stops with `timestep too small` at 635.25 us, so it gives no gain and no offset, and `snica.toml` lists those two rows in `signoff/pending` (`doc/notes/channel_solver_stops.md`). The supply rejection is set by the 10 kHz line at every corner, and it holds only 0.08 dB of margin at fast. That line comes from the cooled trim output: the bias voltage `pb` of its tail moves with the supply, and its gate sits ahead of the modulator, so the ripple there is amplified like the detector (in a scratch copy of the psrr deck at commit d5773f8, with the core extracted and the trim output and its own copy of the bias on a clean supply, the fast 10 kHz figure rises to 98.7 dB). Its own rejection misses the 66 dB of its design table (`signoff/pending`, `trim-output-table`, `doc/notes/trim_supply_coupling.md`). Two more mismatch seeds hold 60 dB at every corner and frequency, at 60.0 dB at worst (`doc/psrr_seeds.md`), and the crossings of the corners are recorded in `doc/crossings.md`. The noise of the trim node at 1 kHz is 62 nV/rtHz at typ (`trim_nv_1k`, `make noise`), which the 200 kHz figure does not show. The psrr bench's operating point converged only through ngspice's transient fallback, which `signoff` notes. The last lines of these runs were `SIGNOFF FAIL` for `snica.toml`, before the stopped run was listed, and `SIGNOFF PASS` for `core.toml`. `.ci/run` on fresh clones of commits a5b2210 and 674f0bc with an empty HOME then gave the same channel figures and the same stopped run, and ended `SIGNOFF PASS` for `core.toml` and `SIGNOFF OPEN` for `snica.toml`. The design is not signed off: the model, the logic's bench and flow, the datasheet and three of the four planted faults are not built yet, and `signoff/pending` lists each of them.
+The benches differ in the netlist that stands for the drawn part of the channel. `signoff` puts the extraction of `core` wherever a deck holds `core`, because `signoff/snica.toml` gives it a layout, and it keeps `modulator` and `first_stage` in the library's cells as schematics for the two benches that need them (`core-cells` in `signoff/pending`).
+
+| Bench | Drawn part simulated as |
+|---|---|
+| `channel`, `psrr` | Extracted `core`, inside `snica` |
+| `noise`, `startup` | Extracted `core` |
+| `loops` | Schematic `first_stage`, whose common-mode loop is opened at its pins, and extracted `core` as the load of the trim output's loop |
+| `trim` | Schematic `modulator` as the load of the trim node, with two capacitors for the first stage's gates |
+| `comparator` | Neither, the comparator alone |
+| `core` (`signoff/core.toml`) | Extracted `core` |
+
+The slow corner's mismatch sample 2 stops with `timestep too small` at 635.25 us, so it gives no gain and no offset, and `snica.toml` lists its three rows in `signoff/pending` (`doc/notes/channel_solver_stops.md`). The other eight runs keep the offset before trim within 610 uV, inside the +-1100 uV that the trim range of +-1.28 mV covers. The row on the trim output's resistance has since been made to hold the trim bench's 20 mismatch samples. On the same trim circuit at commit d72d704 (`signoff sim signoff/snica.toml trim --corner typ,slow,fast --samples 20 -j 2`, schematic), 13 of its 60 samples fall outside the band, so it is listed in `signoff/pending` (`doc/notes/trim_rout_spread.md`). The supply rejection is set by the 10 kHz line at every corner, and it holds only 0.08 dB of margin at fast. That line comes from the cooled trim output: the bias voltage `pb` of its tail moves with the supply, and its gate sits ahead of the modulator, so the ripple there is amplified like the detector (in a scratch copy of the psrr deck at commit d5773f8, with the core extracted and the trim output and its own copy of the bias on a clean supply, the fast 10 kHz figure rises to 98.7 dB). Its own rejection misses the 66 dB of its design table (`signoff/pending`, `trim-output-table`, `doc/notes/trim_supply_coupling.md`). Two more mismatch seeds hold 60 dB at every corner and frequency, at 60.0 dB at worst (`doc/psrr_seeds.md`), and the crossings of the corners are recorded in `doc/crossings.md`. The noise of the trim node at 1 kHz is 62 nV/rtHz at typ (`trim_nv_1k`, `make noise`), which the 200 kHz figure does not show. The psrr bench's operating point converged only through ngspice's transient fallback, which `signoff` notes. The last lines of these runs were `SIGNOFF FAIL` for `snica.toml`, before the stopped run was listed, and `SIGNOFF PASS` for `core.toml`. `.ci/run` on fresh clones of commits a5b2210 and 674f0bc with an empty HOME then gave the same channel figures and the same stopped run, and ended `SIGNOFF PASS` for `core.toml` and `SIGNOFF OPEN` for `snica.toml`. The design is not signed off: the model, the logic's bench and flow, the datasheet and three of the four planted faults are not built yet, and `signoff/pending` lists each of them.
 
 ## CPU time
 
@@ -53,7 +65,7 @@ The budget is a ratio to the first cut (commit 1542cb0), measured side by side o
 | `psrr`, one plain run at typ, 190 kHz ripple, commit d5773f8 (22:09 UTC) | 333.1 s (0.35 ms) | 138.2 s (0.30 ms in two runs) | 0.415 | 0.40 |
 | `psrr`, the same, commit 154f08d (22:42 UTC) | 400.9 s | 160.0 s | 0.399 | 0.40 |
 
-Commits d5773f8 and 154f08d have the same circuit and decks. Both benches sit at or just over the limit of 0.40, and `signoff/pending` keeps this open as `ci-time`. An earlier pair on commit 09d5f50, before the core's dummy switches and `vss` track were drawn, gave 0.39 and 0.34. The channel's saving comes mostly from the logic bridge (`doc/notes/logic_trtol.md`): ngspice tightens `trtol` to 1 for the whole circuit once XSPICE instances are present, and the deck sets it back to 7. The psrr run's comes from its shorter ripple run and its trim run, which steps the detector towards zero (`doc/notes/psrr_startup_tail.md`). Half of the channel run's time points fall in the first 10 ns of the four clock edges of each period. A longer step cap between the edges stopped runs, so it was not kept (`doc/notes/channel_solver_stops.md`).
+Commits d5773f8 and 154f08d have the same circuit and decks. Both benches sit at or just over the limit of 0.40, and `signoff/pending` keeps this open as `ci-time`. An earlier pair on commit 09d5f50, before the core's dummy switches and `vss` track were drawn, gave 0.39 and 0.34. The channel's saving comes mostly from the logic bridge (`doc/notes/logic_trtol.md`): ngspice tightens `trtol` to 1 for the whole circuit once XSPICE instances are present, and the deck set it back to 7 in these runs. Since commit 1a126be the deck leaves it at 1, because the longer steps let the whole solution diverge at clock edges on some seeds, and no CPU time has been measured since. The psrr run's comes from its shorter ripple run and its trim run, which steps the detector towards zero (`doc/notes/psrr_startup_tail.md`). Half of the channel run's time points fall in the first 10 ns of the four clock edges of each period. A longer step cap between the edges stopped runs, so it was not kept (`doc/notes/channel_solver_stops.md`).
 
 `signoff run signoff/snica.toml` runs 12 channel runs, 27 psrr runs, 63 trim runs, 60 comparator runs and 8 short runs. `.ci/run` on a fresh clone of commit 674f0bc with an empty HOME, with nothing else running on this machine, took 26.2 minutes on 8 cores and 201 CPU minutes in all by `/usr/bin/time` (the build, the tests and both sign-off runs, with the one stopped channel run ending at 635 of its 700 us). Split over 2 cores, that is about 101 minutes, more once the runs do not pack evenly, so a 2-core machine of this speed would need a little over 100 minutes, within the 120 minutes of CI but not under the 100 aimed for. This is an estimate, not a measurement on 2 cores, and it is listed in `signoff/pending`. Each bench's `minutes` is at least three times its longest single run timed here: channel 35 against 671 s, psrr 10 against 160 s, noise 10 against 162 s, startup 10 against 89 s, loops 5 against 59 s, trim and comparator 5 against about 10 s.
 
@@ -72,7 +84,7 @@ Other targets:
 
 | Command | What it runs |
 |---|---|
-| `make cal CORNER=slow SEED=7` | The channel with one fixed-seed mismatch sample, printing the trim code and the offset before and after trim |
+| `make cal CORNER=slow SEED=7` | The channel's plain run and two mismatch samples of a fixed seed, printing the trim code and the offset before and after trim |
 | `make psrr CORNER=fast` | A 10 mV supply sine at 10 kHz, 190 kHz and 1.1 MHz |
 | `make noise` | The input noise at 200 kHz at the typical and slow corners |
 | `make loops CORNER=slow` | Loop gain, phase margins and bandpass Q |
@@ -82,6 +94,7 @@ Other targets:
 | `signoff sim signoff/core.toml core --corner typ` | The first stage's gain with the modulator held in one phase |
 | `make crossings` | The block benches and the channel at the crossings of the corners, outside CI (`doc/crossings.md`) |
 | `make psrr-seeds PSRR_SEEDS="11 12"` | Supply rejection with more mismatch seeds, outside CI (`doc/psrr_seeds.md`) |
+| `make channel-seeds CHANNEL_SEED=21` | Twelve mismatch samples of a seed at every corner, outside CI, with a record of every run and whether it finished |
 | `make layout`, `make drc`, `make lvs`, `make pex` | Draws the core, and runs DRC, LVS or the C-only extraction on it (`build/extracted/core.spice`) |
 | `make picture` | Redraws `doc/core_layout.png` from the layout |
 | `make schematics` | Regenerates the leaf schematics that are still written by `scripts/schematics` |
@@ -110,7 +123,7 @@ The first stage shares one tail between two 3.9 kOhm degeneration halves, so the
 
 In the channel bench the logic runs as RTL in Icarus through d_cosim, and its outputs enter the channel through kit buffers. `enable` rises 20 us after the supply ramp, `done` 550 us later, and the 300 uV step comes 40 us after `done`, once the released half step has settled, so a run lasts 0.70 ms. The demodulator clock is delayed by 250 ns against the modulator clock, the same at every corner. The deck decouples the reference `vref` with 10 pF and sets `abstol` to 10 pA, which ended its solver stops at the slow corner in all but one run (`doc/notes/channel_solver_stops.md`). ngspice transients are noiseless, so the offset figures of the channel bench carry no noise. The noise figure is an estimate from `.noise` with the choppers held in one phase, at 200 kHz and referred to the detector source, up to the bandpass outputs. In the run of the results table, `amplifier_nv` (25.5 nV/rtHz at typ) leaves out the trim path, and the difference from `input_nv` (37.0) is the cooled trim output's 27 nV/rtHz. The psrr bench trims each mismatch sample in a 100 us run before its 150 us ripple run (`doc/psrr_seeds.md`).
 
-`layout/core.tcl` draws `core` in Magic with the kit's device generators (`make layout`, picture below from `make picture`). The input pair is 20 units in ABBA order with a dummy at each end, and the four modulator switches of each ring sit beside it behind a dummy switch. The load strings, the degeneration halves and the sink resistors are interleaved bars with dummy bars at their ends, and the tail, sink and booster transistors are matched rows. A small channel router joins the stubs of Metal2 with one Metal3 track per net and channel and Metal4 risers between channels. The channel below the pair holds a `vss` track between the input tracks and the tail row's, because uneven coupling from `vdd` and the tail into `inp` and `inn` had cost the supply rejection (`doc/notes/extracted_input_coupling.md`). `layout/extblock.py` marks the rppd bodies, which Magic leaves out of the GDS. `signoff/core.toml` runs DRC, LVS, the C-only extraction and the core's gain row on it, and every bench of `snica.toml` simulates the extracted core in place of its schematic. The core measures 49,251 um² (`signoff run signoff/core.toml`). The C-only extraction (`make pex`) gives 78.9 fF of wiring on `inp` and 70.1 fF on `inn`. Added to the schematic's 216, 211 and 232 fF a side at typ, slow and fast (`doc/notes/first_stage_input_capacitance.md`), A1's input comes to about 295, 290 and 311 fF on `inp` and 286, 281 and 302 fF on `inn`. These are sums of the two figures, not measured ones, and at fast both sides pass the plan's bound of 0.3 pF by 2 to 11 fF, 15 fF of it from the `vss` track beside `inp`. The bound stands for a loss of about 0.4 dB of gain on the 300 kOhm source, which the gain rows measure directly on the extracted core.
+`layout/core.tcl` draws `core` in Magic with the kit's device generators (`make layout`, picture below from `make picture`). The input pair is 20 units in ABBA order with a dummy at each end, and the four modulator switches of each ring sit beside it behind a dummy switch. The load strings, the degeneration halves and the sink resistors are interleaved bars with dummy bars at their ends, and the tail, sink and booster transistors are matched rows. A small channel router joins the stubs of Metal2 with one Metal3 track per net and channel and Metal4 risers between channels. The channel below the pair holds a `vss` track between the input tracks and the tail row's, because uneven coupling from `vdd` and the tail into `inp` and `inn` had cost the supply rejection (`doc/notes/extracted_input_coupling.md`). `layout/extblock.py` marks the rppd bodies, which Magic leaves out of the GDS. `signoff/core.toml` runs DRC, LVS, the C-only extraction and the core's gain row on it, and every bench of `snica.toml` that holds `core` simulates its extraction in place of its schematic. The core measures 49,251 um² (`signoff run signoff/core.toml`). The C-only extraction (`make pex`) gives 78.9 fF of wiring on `inp` and 70.1 fF on `inn`. Added to the schematic's 216, 211 and 232 fF a side at typ, slow and fast (`doc/notes/first_stage_input_capacitance.md`), A1's input comes to about 295, 290 and 311 fF on `inp` and 286, 281 and 302 fF on `inn`. These are sums of the two figures, not measured ones, and at fast both sides pass the plan's bound of 0.3 pF by 2 to 11 fF, 15 fF of it from the `vss` track beside `inp`. The bound stands for a loss of about 0.4 dB of gain on the 300 kOhm source, which the gain rows measure directly on the extracted core.
 
 ![Drawn core](doc/core_layout.png)
 
