@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any design work by reading it against the specification, with hand arithmetic and small behavioural models and no circuit simulation. Each finding below was shown with a failing case, and the plan was changed before the blocks were designed. A second reading of the plan later added the cases in the second table, and the review of the revised plan the third. The last column names the test or run in this project that covers the case, or says plainly that the covering part is not built yet.
+The plan of the channel was reviewed before any design work by reading it against the specification, with hand arithmetic and small behavioural models and no circuit simulation. Each finding below was shown with a failing case, and the plan was changed before the blocks were designed. A second reading of the plan later added the cases in the second table, the review of the revised plan the third, and the review of the drawn design the fourth. The last column names the test or run in this project that covers the case, or says plainly that the covering part is not built yet.
 
 First review
 ------------
@@ -138,3 +138,53 @@ The plan was revised after the first transistor-level cut (cooled trim output, t
      - CPU budget margin
      - ``enable`` 20 us after the ramp, ``done`` 550 us later, the step 40 us after ``done`` (the released half step must settle first) and a run of 0.70 ms. The budget is a ratio to the first cut (at most 40 %), measured side by side on one machine.
      - The CPU table of the README, measured side by side against the first cut on one machine. Two pairs gave 0.408 and 0.424 for the channel and 0.415 and 0.399 for psrr, at or over the limit, listed in ``signoff/pending`` as ``ci-time``.
+
+Review of the drawn design
+--------------------------
+
+The plan was revised again after the core was drawn and the cooled trim output built, and read against the specification, the revised plan, the measured figures, the design notes and the schematics, with hand arithmetic and no circuit simulation. Scratch runs at fixed seeds that the project does not run added findings 20 and 21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - The cooled output's resistance is Rf/(1 + gm RL). Rf and RL are rhigh and gm follows 1/R of rppd, so the resistance follows rppd over corners, a maximum over minimum near 1.25 where 270 to 330 kOhm allows 1.22. The row held the plain run only and printed met, while the trim bench's own mismatch samples reached 267.7 kOhm at typ and 334.5 kOhm at slow.
+     - The bench passes a failing design, and the band is out of reach at N = 16 by analysis
+     - Project row ``trim_rout`` holds the trim bench's 20 samples at every corner. It misses with 13 of 60 samples outside, so it is listed in ``signoff/pending`` as ``snica:spec:trim_rout`` with the analysis and the attempts of ``doc/notes/trim_rout_spread.md``. A tail biased from ``vlr`` across an rppd resistor held the band but raised the noise at fast, and was not kept. Project row ``offset_before_range`` holds the offset before trim, which the match protects, within -1100 to 1100 uV at every corner with three samples.
+     - ``trim`` with 20 samples at every corner (row ``trim_rout``). ``channel`` prints ``offset_before_uv`` at every corner and sample (row ``offset_before_range``). The channel bench has not been run since that row was added. Its recorded runs give -610 to 100 uV in eight runs, and the stopped slow sample 2 keeps the row listed as ``snica:spec:offset_before_range``.
+   * - 16
+     - CI may land on a 2-core machine. The 201 CPU minutes of a fresh-clone CI run, plus a model bench with a 0.2 ms transistor channel (about 11 CPU minutes over three corners), the bandpass fault that reruns it (11 more), the CMFB fault's start-up runs (4.5) and the flow, logic bench and faults (about 8.5), come to about 236 CPU minutes, 118 minutes on 2 cores with perfect packing. The sparse solver, which carried the stopped run through, costs 1.2 times KLU on the channel.
+     - Blocks landing on a 2-core machine
+     - The model's transistor run is to start from the operating point at a fixed code, with no supply ramp and no logic, and last at most 0.12 ms, and the whole CI is to stay within 200 CPU minutes by ``/usr/bin/time``. Not built yet: the model, its bench and its fault, the logic bench, the flow and the CMFB fault are listed in ``signoff/pending`` (``model``, ``snica:spec:model_gain``, ``fault-bandpass-r2``, ``fault-cmfb-sign``, ``snica:spec:logic_bench`` and the flow rows), and the CPU time as ``ci-time``.
+     - The CPU table of the README, with 201 CPU minutes for ``.ci/run`` on a fresh clone of commit 674f0bc on 8 cores and an estimate for 2 cores. The channel deck has left ``trtol`` at 1 since commit 1a126be, and no CPU time has been measured since. No CI run pinned to 2 cores is recorded in the project.
+   * - 17
+     - The cooled output's 66 dB of rejection is out of reach at 190 kHz and 1.1 MHz. With ``pbf`` and ``pcs`` held ideally to ``vdd``, an untraced path still leaves 62.8 to 66.0 dB at 1.1 MHz, and the supplies of the DAC and the modulator alone give 54 to 55 dB there. Ripple at those frequencies leaves the chopper far from baseband (1.1 MHz lands near 100 kHz, under the low-pass), and the channel rejects 190 kHz by 66 dB or more and 1.1 MHz by over 100 dB.
+     - A design-table row that no bias meets, and that blocks nothing at the output
+     - The cooled output's rejection is held at 66 dB at 10 kHz, the line that reaches the output at a gain of one, and reported at 190 kHz and 1.1 MHz, which the channel's own psrr rows hold. The 10 kHz figure still misses with 59.9 to 63.2 dB, because ``pb`` moves with the supply, and the cooled output's design table is listed in ``signoff/pending`` as ``trim-output-table``.
+     - Project row ``psrr_mismatch``: ``psrr`` with two samples at every corner and ripple frequency, 60.1 dB at worst. The cooled output's design table in ``doc/notes/trim_supply_coupling.md``, from scratch decks of the schematic.
+   * - 18
+     - The power row has 14 uW left at typ (336 uW measured). A cascoded copy of the present constant-gm reference at its 4.8 uA a branch, with its start-up and a diode referred to ``vdd``, draws about 15.8 uA (19 uW) and brings the channel to about 355 uW.
+     - Blocks the power row
+     - The cooled output's supply-independent bias gets at most 5 uA in all, with branches near 1 uA, or is made by cascoding the present reference. Not built yet: the cooled output still takes ``pb`` from the constant-gm reference, listed in ``signoff/pending`` as ``trim-output-table``. The tail from ``vlr`` tried for finding 15 drew 1.7 uA more at typ.
+     - Row ``power``: ``channel`` prints ``power_uw`` at typ, 336 uW at commit 09d5f50.
+   * - 19
+     - A demodulator phase that follows the bandpass adds about 2.6 dB at slow and fast and nothing at typ, so typ stays 1.0 dB under 63 dB and fast moves to 61.3 dB. A phase set for each corner in the bench would read 58.0 dB at slow, where the part's fixed phase gives 55.4 dB.
+     - Margin
+     - The demodulator clock keeps one delay of 250 ns in the channel and psrr benches, the same at every corner. Two dB to each limit needs a tracking delay on the chip, built from the bandpass's own rppd and cap_cmim units, with about 1 dB less nominal gain. That lies beyond the specification and is not built.
+     - ``channel`` gain at every corner (rows ``gain`` and ``gain_mismatch``), 62.0, 55.4 and 58.7 dB at commit 09d5f50.
+   * - 20
+     - Mismatch seeds outside CI's draw, at the same commit and settings, stopped with ``timestep too small`` in 4 of 6 runs at typ and slow, against 1 of 9 in CI: twice just after the supply ramp, once in the ramp and once at a ``ckd`` edge before ``done`` (node ``vref``). Both fast runs finished. In the CI stop and the three near the ramp, nearly every rppd and rhigh warned that its voltage to the body exceeded ``vmax``, so the whole solution diverged in one Newton step. The CI settings were chosen on CI's seeds, so they don't carry over.
+     - The calibration fails at random on a user's seed
+     - A stop is traced to its cause and fixed there, by design or by a solver setting that loosens no tolerance that a figure reads. The channel deck leaves ``trtol`` at the value ngspice uses with XSPICE instances (commit 1a126be), which ended all five stops in the review's scratch copies at 1.5 to 1.8 times the CPU of a typ run. ``make channel-seeds`` (commit 2795454) runs more seeds at every corner outside CI and records whether each run finished. Neither has been run since, so the stopped slow sample 2 keeps ``snica:spec:offset_trimmed``, ``snica:spec:gain_mismatch`` and ``snica:spec:offset_before_range`` in ``signoff/pending``.
+     - ``make channel-seeds``, and the 12 channel runs of CI.
+   * - 21
+     - ``make cal CORNER=slow SEED=7``, a command of the specification, ended with ``SIGNOFF ERROR``, because ``signoff sim`` takes ``--samples 0`` or 2 and more, never 1.
+     - A command of the specification does not run
+     - ``make cal`` runs the plain run and the two mismatch samples of the seed (commit 2795454), and prints their trim codes and offsets. The record of every command of the specification, each run once on a fresh clone with its output, is not built yet, and is listed in ``signoff/pending`` as ``command-record``.
+     - The README's table of commands. No run of ``make cal`` since the change is recorded.
