@@ -35,7 +35,7 @@ The plain runs come from the same command with `--samples 0`. Another draw (`--s
 
 ## Cause
 
-The output resistance is Rf/(1 + A), with A = gm times the load at the amplifier's output. Rf and RL are both rhigh, so Rf over the load stays nearly constant, and the output resistance follows 1/gm. The pair's gm comes from the constant-gm reference, which holds it to 1/R of rppd. That moves by +9.5 % and -9 % at the slow and fast corners, and together with A/(1 + A) it gives a ratio near 1.25 between the slow and fast corners, against the 330/270 = 1.22 that the band allows (design review, finding 15).
+The output resistance is Rf/(1 + A), with A = gm times the load at the amplifier's output. Rf and RL are both rhigh, so Rf over the load stays nearly constant, and the output resistance follows 1/gm. The pair's gm comes from the constant-gm reference, which holds it to 1/R of rppd. That moves by +9.5 % and -9 % at the slow and fast corners, and together with A/(1 + A) it gives a ratio near 1.25 between the slow and fast corners, against the 330/270 = 1.22 that the band allows (Design review, Review of the drawn design, finding 15).
 
 The present design departs from that analysis at the fast corner. Scratch copies of the plain trim decks of commit d72d704 printed the pair's operating point and the gain (v(trim_out) - v(vdr)) / (v(trim) - v(vdr)) at 1 kHz.
 
