@@ -71,9 +71,10 @@ xbstrobe strobe lstrobe vdl 0 sg13g2_buf_1
 .tran 100n 700u
 
 .control
-* Leave trtol at 1, the value ngspice uses once XSPICE instances are present. The
-* analog default of 7 halved the time points, but the long steps it allowed made the
-* whole solution diverge at clock edges on some seeds (doc/notes/channel_solver_stops.md).
+* Restore the analog trtol of 7. ngspice tightens it to 1 for the whole circuit once
+* XSPICE instances are present, which costs 1.8 times the CPU and did not end the
+* solver stops at clock edges (doc/notes/channel_solver_stops.md).
+set xtrtol=7
 save v(outp) v(outn) v(half) v(done) v(strobe) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) i(vdd) i(vref) v(vdd)
 run
 set wr_singlescale
