@@ -44,3 +44,29 @@ The stop is therefore still unexplained. It depends on the exact path of the sol
 
 The core was also redrawn once with the first stage's common-mode loop brought out as two pins (`cmo`, `cmi`) and joined in the parent, so that the loops bench could open the loop at the extracted core. It has the same devices and connections, and only that net is routed differently. With it, five of the twelve channel runs of the sign-off run stopped, all at the start of a `ckd` edge or just after the supply ramp, against one with the core of commit d5773f8. That change was withdrawn to keep the channel's coverage, and `modulator` and `first_stage` stay in the library's cells (`signoff/pending`, `core-cells`).
 
+
+## Trace on held-out seeds
+
+The stops were traced further in standalone copies of channel run folders made by `signoff sim signoff/snica.toml channel` at commit 2795454, where the deck left `trtol` at 1. The copies ran with the start-up file that `signoff` writes and one setting changed at a time. The held-out set is seed 31 (samples 310001 to 310006) at typ and slow, cut to 160 us, each run once with the supply ramp and once with the supplies at their final value from the start.
+
+| Settings (all with the logic cosimulated unless named) | Runs | Stopped | Where |
+|---|---|---|---|
+| `trtol` 1, KLU, gear, `rshunt` 1e12, `abstol` 1e-11 (the deck of commit 2795454) | 24 | 5 | 72.50, 115.00, 125.25 (twice) and 145.25 us, and CI's slow plain run (not counted here) at 65.25 us |
+| the same, logic and bridges replaced by fixed sources at code 64 | 14 | 2 | 65.25 us twice |
+| the same with the sparse solver | 13 | 2 | 125.25 us twice |
+| the same with `pivrel=1` (full partial pivoting at each factorization) | 7 | 2 | 25.25 and 115.00 us |
+| the psrr deck's settings (trap, a 250 ns step cap, `trtol` 7, no `rshunt`, default `abstol`) | 18 | 8 | in or just after the ramp, and at 20.25 and 25.25 us |
+| clocks from `tanh` sources with the same edges, which set no breakpoints | 24 | 24 | between 9.7 and 65 us, at the first edges |
+| `trtol` 7 with the sparse solver, CI's own 12 runs to 700 us | 12 | 1 | typ sample 2 at 635.25 us |
+| `trtol` 7, KLU (the deck of commit b8f2ed0), slow samples 210001 to 210012 of `make channel-seeds` to 700 us | 12 | 7 | 20.25 (twice), 65.25 (twice), 242.75, 280.00 and 555.25 us |
+| the same with a 1 GOhm resistor from each stack node of the kit's NAND and NOR cells to its rail, in scratch copies of the cells | 12 | 5 | 65.25, 490.25, 495.25 and 635.25 us (twice) |
+
+Every stop falls at a breakpoint of a clock edge or in the supply ramp, and the stop times repeat across samples that share a setting, because the step sequence is nearly the same. The last accepted point before each stop is an ordinary one. No node is outside the rails, and the run log of a stop with `ngdebug` set shows NaN at the first node that ngspice tests (`vref`, `det_source`), or the cause unrecorded.
+
+The trigger was isolated in a copy of CI's slow plain run (`trtol` 1, KLU), which stops at 65.25 us after 80 s of CPU. With `stop at 65.25u` and `resume` in its control section, the run pauses at the accepted point on that breakpoint and then stops exactly as before. Any one of these, set at the pause, left the stop in place: `method=trap`, `reltol=1e-4`, `gmin` of 1e-10 or 1e-6, `abstol=1e-12`, `itl4` of 4 or 100 (100 also from the start), `maxord=1`, a 10 ns rise on `ckd`, and both clocks held at their present levels. So the Newton iteration fails on the first step after the breakpoint from a converged state, with no input moving, at every step size that ngspice tries, and no tolerance or step control takes part.
+
+Two properties of ngspice 45 explain why the run can't recover once that first attempt fails. Its transient loop retries a failed step from the last Newton iterate, not from the accepted solution, and the kit's devices are OSDI models (PSP103, R3), which evaluate at that iterate instead of predicting from their stored states as the built-in models do. One diverged attempt therefore poisons every retry. Both linear solvers also keep the pivot order of the transient's first factorization for the whole run and re-pivot only when a pivot is exactly zero, so a pivot that has become small in the present state produces the same wrong solution at every step size. The breakpoint-free clocks show the first property from the other side: there every step that crossed an edge without a breakpoint failed and none recovered. The second is the remaining suspect for the first failure. It could not be tested further without changing the simulator, and no deck setting changed it.
+
+## Decision
+
+The channel deck keeps `trtol` at the analog value of 7. `trtol` 1 did not end the stops (CI's slow plain run stops at 65.25 us with it, and five of 24 held-out windows stopped), and it costs 1.8 times the CPU of a run. CI's 12 runs are then the runs of commit 09d5f50, and the slow mismatch sample 2 stops at 635.25 us. That stop, with the attempts above and those of the earlier sections, stays in `signoff/pending`. `make channel-seeds` records the held-out runs at all three corners with the deck as it is (`doc/channel_seeds.md`).
