@@ -27,6 +27,11 @@ vdet det_source vdr pwl(0 0 {t_step} 0 {t_step + 100n} {v_step*step_on})
 rdet det_source det 300k
 cdet det 0 1p
 
+* Hold the detector and trim nodes at the detector return, 0.197 V at every corner, while
+* the operating point is found. Without it gmin stepping pulled the two inputs of the first
+* stage tens of millivolts apart, and some runs fell back to a transient operating point.
+.ic v(det)=0.197 v(xdut.trim)=0.197
+
 * clocks through the source resistance of a clock driver
 vckm ckm_source 0 pulse(0 {vdd} 1u 2n 2n {2.5u - 2n} 5u)
 rckm ckm_source ckm 1k
