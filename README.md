@@ -64,8 +64,9 @@ The budget is a ratio to the first cut (commit 1542cb0), measured side by side o
 | `channel`, one plain run at typ, commit 154f08d (22:42 UTC) | 1582.6 s | 671.1 s | 0.424 | 0.40 |
 | `psrr`, one plain run at typ, 190 kHz ripple, commit d5773f8 (22:09 UTC) | 333.1 s (0.35 ms) | 138.2 s (0.30 ms in two runs) | 0.415 | 0.40 |
 | `psrr`, the same, commit 154f08d (22:42 UTC) | 400.9 s | 160.0 s | 0.399 | 0.40 |
+| `channel`, one plain run at typ, commit b8f2ed0 (2026-12-24, 08:17 UTC) | 984.1 s | 371.3 s | 0.377 | 0.40 |
 
-Commits d5773f8 and 154f08d have the same circuit and decks. Both benches sit at or just over the limit of 0.40, and `signoff/pending` keeps this open as `ci-time`. An earlier pair on commit 09d5f50, before the core's dummy switches and `vss` track were drawn, gave 0.39 and 0.34. The channel's saving comes mostly from the logic bridge (`doc/notes/logic_trtol.md`): ngspice tightens `trtol` to 1 for the whole circuit once XSPICE instances are present, and the deck set it back to 7 in these runs. Since commit 1a126be the deck leaves it at 1, because the longer steps let the whole solution diverge at clock edges on some seeds, and no CPU time has been measured since. The psrr run's comes from its shorter ripple run and its trim run, which steps the detector towards zero (`doc/notes/psrr_startup_tail.md`). Half of the channel run's time points fall in the first 10 ns of the four clock edges of each period. A longer step cap between the edges stopped runs, so it was not kept (`doc/notes/channel_solver_stops.md`).
+Commits d5773f8 and 154f08d have the same circuit and decks. Both benches sit at or just over the limit of 0.40, and `signoff/pending` keeps this open as `ci-time`. An earlier pair on commit 09d5f50, before the core's dummy switches and `vss` track were drawn, gave 0.39 and 0.34. The channel's saving comes mostly from the logic bridge (`doc/notes/logic_trtol.md`): ngspice tightens `trtol` to 1 for the whole circuit once XSPICE instances are present, and the deck set it back to 7 in these runs. Commit 1a126be left it at 1 for a while, which cost 1.8 times the CPU of a run and did not end the solver stops, so commit b8f2ed0 set it back to 7 (`doc/notes/channel_solver_stops.md`). The pair of commit b8f2ed0 ran while four held-out channel runs loaded the same machine. The psrr run's comes from its shorter ripple run and its trim run, which steps the detector towards zero (`doc/notes/psrr_startup_tail.md`). Half of the channel run's time points fall in the first 10 ns of the four clock edges of each period. A longer step cap between the edges stopped runs, so it was not kept (`doc/notes/channel_solver_stops.md`).
 
 `signoff run signoff/snica.toml` runs 12 channel runs, 27 psrr runs, 63 trim runs, 60 comparator runs and 8 short runs. `.ci/run` on a fresh clone of commit 674f0bc with an empty HOME, with nothing else running on this machine, took 26.2 minutes on 8 cores and 201 CPU minutes in all by `/usr/bin/time` (the build, the tests and both sign-off runs, with the one stopped channel run ending at 635 of its 700 us). Split over 2 cores, that is about 101 minutes, more once the runs do not pack evenly, so a 2-core machine of this speed would need a little over 100 minutes, within the 120 minutes of CI but not under the 100 aimed for. This is an estimate, not a measurement on 2 cores, and it is listed in `signoff/pending`. Each bench's `minutes` is at least three times its longest single run timed here: channel 35 against 671 s, psrr 10 against 160 s, noise 10 against 162 s, startup 10 against 89 s, loops 5 against 59 s, trim and comparator 5 against about 10 s.
 
