@@ -162,7 +162,7 @@ The plan was revised again after the core was drawn and the cooled trim output b
      - CI may land on a 2-core machine. The 201 CPU minutes of a fresh-clone CI run, plus a model bench with a 0.2 ms transistor channel (about 11 CPU minutes over three corners), the bandpass fault that reruns it (11 more), the CMFB fault's start-up runs (4.5) and the flow, logic bench and faults (about 8.5), come to about 236 CPU minutes, 118 minutes on 2 cores with perfect packing. The sparse solver, which carried the stopped run through, costs 1.2 times KLU on the channel.
      - Blocks landing on a 2-core machine
      - The model's transistor run is to start from the operating point at a fixed code, with no supply ramp and no logic, and last at most 0.12 ms, and the whole CI is to stay within 200 CPU minutes by ``/usr/bin/time``. Not built yet: the model, its bench and its fault, the logic bench, the flow and the CMFB fault are listed in ``signoff/pending`` (``model``, ``snica:spec:model_gain``, ``fault-bandpass-r2``, ``fault-cmfb-sign``, ``snica:spec:logic_bench`` and the flow rows), and the CPU time as ``ci-time``.
-     - The CPU table of the README, with 201 CPU minutes for ``.ci/run`` on a fresh clone of commit 674f0bc on 8 cores and an estimate for 2 cores. The channel deck has left ``trtol`` at 1 since commit 1a126be, and no CPU time has been measured since. No CI run pinned to 2 cores is recorded in the project.
+     - The CPU table of the README, with 201 CPU minutes for ``.ci/run`` on a fresh clone of commit 674f0bc on 8 cores and an estimate for 2 cores. The channel deck keeps ``trtol`` at 7 again since commit b8f2ed0, and one typ run of it took 0.377 of the first cut's CPU side by side on one machine. No CI run pinned to 2 cores is recorded in the project.
    * - 17
      - The cooled output's 66 dB of rejection is out of reach at 190 kHz and 1.1 MHz. With ``pbf`` and ``pcs`` held ideally to ``vdd``, an untraced path still leaves 62.8 to 66.0 dB at 1.1 MHz, and the supplies of the DAC and the modulator alone give 54 to 55 dB there. Ripple at those frequencies leaves the chopper far from baseband (1.1 MHz lands near 100 kHz, under the low-pass), and the channel rejects 190 kHz by 66 dB or more and 1.1 MHz by over 100 dB.
      - A design-table row that no bias meets, and that blocks nothing at the output
@@ -181,8 +181,8 @@ The plan was revised again after the core was drawn and the cooled trim output b
    * - 20
      - Mismatch seeds outside CI's draw, at the same commit and settings, stopped with ``timestep too small`` in 4 of 6 runs at typ and slow, against 1 of 9 in CI: twice just after the supply ramp, once in the ramp and once at a ``ckd`` edge before ``done`` (node ``vref``). Both fast runs finished. In the CI stop and the three near the ramp, nearly every rppd and rhigh warned that its voltage to the body exceeded ``vmax``, so the whole solution diverged in one Newton step. The CI settings were chosen on CI's seeds, so they don't carry over.
      - The calibration fails at random on a user's seed
-     - A stop is traced to its cause and fixed there, by design or by a solver setting that loosens no tolerance that a figure reads. The channel deck leaves ``trtol`` at the value ngspice uses with XSPICE instances (commit 1a126be), which ended all five stops in the review's scratch copies at 1.5 to 1.8 times the CPU of a typ run. ``make channel-seeds`` (commit 2795454) runs more seeds at every corner outside CI and records whether each run finished. Neither has been run since, so the stopped slow sample 2 keeps ``snica:spec:offset_trimmed``, ``snica:spec:gain_mismatch`` and ``snica:spec:offset_before_range`` in ``signoff/pending``.
-     - ``make channel-seeds``, and the 12 channel runs of CI.
+     - A stop is traced to its cause and fixed there, by design or by a solver setting that loosens no tolerance that a figure reads. The trace in ``doc/notes/channel_solver_stops.md`` found that the Newton iteration fails from a converged state on the first step after a clock-edge breakpoint, whatever the method, tolerances, gmin, iteration limit, order or clock edge, and that ngspice then can't recover, because it retries from the last iterate, which its OSDI device models evaluate. No deck setting or circuit change tried ended the stops: ``trtol`` 1 (commit 1a126be) stopped CI's slow plain run instead, at 1.8 times the CPU, so commit b8f2ed0 set it back to 7. The stops stay listed in ``signoff/pending`` (``snica:spec:offset_trimmed``, ``snica:spec:gain_mismatch``, ``snica:spec:offset_before_range`` and ``channel-stops``).
+     - ``make channel-seeds`` on seed 21 (``doc/channel_seeds.md``): 9 of 36 held-out mismatch runs stopped, none at fast, and every run that finished met the gain and offset limits. The 12 channel runs of CI, where the slow sample 2 stops at 635.25 us.
    * - 21
      - ``make cal CORNER=slow SEED=7``, a command of the specification, ended with ``SIGNOFF ERROR``, because ``signoff sim`` takes ``--samples 0`` or 2 and more, never 1.
      - A command of the specification does not run
