@@ -78,9 +78,11 @@ build/rtl/snica_cal.vvp: rtl/snica_cal.sv
 sim: all
 	$(SIM) channel --corner $(CORNER) --samples 0
 
-# calibration with the plain run and two fixed-seed mismatch samples
+# calibration with the plain run and two fixed-seed mismatch samples, then a table of their codes and offsets
 cal: all
-	$(SIM) channel -j 3 --corner $(CORNER) --samples 2 --seed $(SEED) --out build/cal
+	$(SIM) channel -j 3 --corner $(CORNER) --samples 2 --seed $(SEED) --out build/cal; \
+	status=$$?; $(PYTHON) -m snica.seed_record build/cal build/cal/runs.md || status=1; \
+	exit $$status
 
 # supply rejection at the three ripple frequencies
 psrr: all

@@ -103,6 +103,23 @@ Other targets:
 
 CI runs `.ci/run`. It installs what it needs, builds the netlists and the logic, runs `make test`, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`.
 
+## Commands on a fresh clone
+
+Each command below was run once on a fresh clone of commit f56e8b2 on 2026-12-24, with an empty HOME and pinned to two cores, in the order given. Each exited 0 except `make cal`. These are the lines each printed, less the build steps and the rows that repeat the figures.
+
+| Command | What it printed |
+|---|---|
+| `make layout` | `build/layout/core.gds: EXTBlock on 87 resistor areas` |
+| `make drc` | `PASS drc 1 of 1 items passed`, then `SIGNOFF PARTIAL core (not signed off)`, since `--only drc` leaves the other checks out |
+| `make lvs` | `PASS lvs 1 of 1 items passed`, `core.area_um2=49251`, then `SIGNOFF PARTIAL core` |
+| `make pex` | `wrote build/extracted/core.spice` |
+| `make noise` | typ `input_nv=38.324, amplifier_nv=25.765, total_nv=80.259, trim_nv_1k=62.05`; slow `input_nv=38.894, amplifier_nv=26.558, total_nv=77.706, trim_nv_1k=61.671` |
+| `make psrr CORNER=fast` | plain `psrr_db` 60.111, 73.687 and 108.83 at 10 kHz, 190 kHz and 1.1 MHz, code 67; two mismatch samples 60.076 to 60.178, 69.429 to 74.434 and 102.84 to 105.83, codes 63 to 67 |
+| `make sim CORNER=typ` | `gain_db=62.032, settle_us=58.738, offset_before_uv=41.373, offset_after_uv=1.5342, code=66, done_us=550, power_uw=336` |
+| `make cal CORNER=slow SEED=7` | plain run `gain_db=55.392, offset_before_uv=-178.61, offset_after_uv=5.3349, code=55`; sample 70002 stopped with `timestep too small` at 9.71 us, so `signoff sim` gave no mismatch figures and exited 1, and make exited 2 |
+
+The run folder of sample 70001 held `offset_before_uv = 105.507`, `offset_after_uv = 4.26481` and `code = 69`, which the command did not print. `make cal` now prints a table of every run's code and offsets from its run folders (`build/cal/runs.md`) after `signoff sim`, and still exits nonzero when a run stops. The stop at 9.71 us is one of the solver stops listed as `channel-stops` in `signoff/pending`.
+
 ## Design
 
 The leaf cells are xschem schematics in `cells/xschem`, and the levels above them are SPICE in `cells/spice`. `trimdac`, `trim_output` and `core` are drawn by hand. The other leaves are still written by the scripts in `scripts/schematics`, which `make test` checks against them. `core` holds the modulator and the first stage through their symbols, and it is the one cell with a layout. The calibration logic `snica_cal` (`rtl/snica_cal.sv`) runs from `ckm` and holds code 64 from reset. A rising edge of `enable` starts a calibration from code 64, and a falling edge neither stops it nor changes `code` or `done`. Each trial is made with `half` high, so that the kept code rounds. Bits 6 to 4 get 16 periods, bits 3 and 2 get 12, and bits 1 and 0 are decided by a majority of five strobes. `done` rises 108 periods after the start (550 us after `enable` with its synchroniser).
