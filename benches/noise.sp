@@ -65,6 +65,14 @@ echo "total_nv = $&total_nv"
 noise v(trim1,vdr1) vdet1 dec 1 1k 1k
 let trim_nv_1k = 1e9 * onoise_spectrum
 echo "trim_nv_1k = $&trim_nv_1k"
+
+* Write the trim node's spectrum for the datasheet
+* A swept noise run leaves its integrated plot current, so step back to the spectrum.
+noise v(trim1,vdr1) vdet1 dec 10 10 20k
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata trim_noise.dat onoise_spectrum
 .endc
 
 .end
