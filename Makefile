@@ -10,7 +10,7 @@ SIM = signoff sim $(CONFIG)
 LEAVES := $(basename $(notdir $(wildcard cells/xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all deps netlist rtl sim cal psrr noise loops startup comparator test signoff crossings psrr-seeds channel-seeds clean layout drc lvs pex picture
+.PHONY: all deps netlist rtl sim cal psrr noise loops startup comparator test signoff crossings psrr-seeds channel-seeds clean layout drc lvs pex picture flow datasheet
 
 all: deps netlist rtl
 
@@ -97,6 +97,14 @@ loops startup: all
 
 comparator: all
 	$(SIM) comparator --corner $(CORNER) --samples 20
+
+# calibration logic through OpenROAD, slow and fast corners
+flow:
+	bash flow/run.sh build/flow
+
+# datasheet and plots from the last sign-off run, which must exist
+datasheet: deps
+	MPLBACKEND=Agg $(PYTHON) -m snica.datasheet build/signoff/snica
 
 test: deps
 	$(PYTHON) -m pytest -v tests
