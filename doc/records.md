@@ -1,0 +1,82 @@
+# Records of runs
+
+These are the records of earlier runs, kept with the commit, command and machine that made each figure. The datasheet (`doc/datasheet.md`) holds the figures of the last sign-off run and is rebuilt by `make datasheet`.
+
+## Sign-off run at commit 09d5f50
+
+These figures come from `signoff run signoff/snica.toml` and `signoff run signoff/core.toml` on commit 09d5f50, on this machine (AMD EPYC, 8 cores) on 2026-12-23. Most benches simulate the core (modulator and first stage) from its drawn layout, extracted with capacitance only, and every other block from its schematic netlist. `signoff` labels these rows "schematic" because most of the channel still is. The first-stage row comes from the extracted core alone. The channel bench runs the whole channel with the calibration logic as RTL. The offset rows use three fixed-seed mismatch samples at each corner, and the gain rows also hold the plain run.
+
+| Row | Limit | typ | slow | fast | Status |
+|---|---|---|---|---|---|
+| Channel gain at 300 uV (dB) | 54 to 63 | 62.0 | 55.4 | 58.7 | met |
+| Gain of the mismatch runs (dB) | 54 to 63 | 62.0 to 62.1 | 55.3, 55.5, no value | 58.7 to 58.8 | one run stopped, pending |
+| Offset after trim (uV), 3 samples | +-30 | -1.5, -1.7, 0.1 | 5.3, no value, 3.3 | -7.3, -4.7, -7.8 | one run stopped, pending |
+| Offset before trim (uV), 3 samples | -1100 to 1100 | 100, -208, -387 | -137, no value, -610 | 91, -182, -341 | one run stopped, pending |
+| Trim code, plain run and 3 samples | | 66; 69, 54, 45 | 55; 57, none, 34 | 67; 69, 55, 47 | |
+| Calibration done after enable (us) | at most 600 | 550 | | | met |
+| Power (uW) | at most 350 at typ | 336 | 221 to 227 | 539 to 547 | met |
+| Input noise at 200 kHz (nV/rtHz) | at most 40 (stretch 25) | 38.3 | 38.9 | | met, second attempt |
+| Supply rejection, worst line (dB) | at least 60 | 63.8 | 61.5 | 60.1 | met |
+| Supply rejection with mismatch, 2 samples (dB) | at least 60 | 63.8 | 61.4 | 60.1 | met |
+| Bandpass loop gain at 200 kHz | at least 10 | | 16.4 | | met |
+| Phase margin, bandpass, low-pass, CMFB, trim output (deg) | at least 45 | 109, 80, 61, 72 | 108, 80, 63, 72 | 110, 79, 60, 77 | met |
+| Start-up after the supply ramp (us) | at most 100 | 0.37 | 0.38 | 0.37 | met |
+| Comparator offset sigma, 20 samples (mV) | at most 5 (design 2.5) | 1.71 | 1.57 | 1.96 | met |
+| Trim output offset sigma, 20 samples (uV) | at most 300 | 169 | 171 | 165 | met, second attempt |
+| Trim output resistance, plain run (kOhm) | 270 to 330 | 271.0 | 329.4 | 280.4 | |
+| Trim output resistance, 20 samples (kOhm) | 270 to 330 | 267.7 to 274.6 | 324.1 to 334.5 | 278.0 to 283.6 | missed, pending |
+| Trim steps over 128 codes, 20 samples (LSB) | 0.9 to 1.1 | 0.978 to 1.031 | 0.969 to 1.044 | 0.971 to 1.024 | met |
+| First-stage gain, core bench (dB) | 35 to 39 | 36.6 | 35.5 | 37.5 | met on the extracted layout |
+| Settling of the 300 uV step to 1 % (us) | | 58.7 | 63.9 | 46.4 | |
+
+The benches differ in the netlist that stands for the drawn part of the channel. `signoff` puts the extraction of `core` wherever a deck holds `core`, because `signoff/snica.toml` gives it a layout, and it keeps `modulator` and `first_stage` in the library's cells as schematics for the two benches that need them (`core-cells` in `signoff/pending`).
+
+| Bench | Drawn part simulated as |
+|---|---|
+| `channel`, `psrr` | Extracted `core`, inside `snica` |
+| `noise`, `startup` | Extracted `core` |
+| `loops` | Schematic `first_stage`, whose common-mode loop is opened at its pins, and extracted `core` as the load of the trim output's loop |
+| `trim` | Schematic `modulator` as the load of the trim node, with two capacitors for the first stage's gates |
+| `comparator` | Neither, the comparator alone |
+| `core` (`signoff/core.toml`) | Extracted `core` |
+
+The slow corner's mismatch sample 2 stops with `timestep too small` at 635.25 us, so it gives no gain and no offset, and `snica.toml` lists its three rows in `signoff/pending` (`doc/notes/channel_solver_stops.md`). The other eight runs keep the offset before trim within 610 uV, inside the +-1100 uV that the trim range of +-1.28 mV covers. The row on the trim output's resistance has since been made to hold the trim bench's 20 mismatch samples. On the same trim circuit at commit d72d704 (`signoff sim signoff/snica.toml trim --corner typ,slow,fast --samples 20 -j 2`, schematic), 13 of its 60 samples fall outside the band, so it is listed in `signoff/pending` (`doc/notes/trim_rout_spread.md`). The supply rejection is set by the 10 kHz line at every corner, and it holds only 0.08 dB of margin at fast. That line comes from the cooled trim output: the bias voltage `pb` of its tail moves with the supply, and its gate sits ahead of the modulator, so the ripple there is amplified like the detector (in a scratch copy of the psrr deck at commit d5773f8, with the core extracted and the trim output and its own copy of the bias on a clean supply, the fast 10 kHz figure rises to 98.7 dB). Its own rejection misses the 66 dB of its design table (`signoff/pending`, `trim-output-table`, `doc/notes/trim_supply_coupling.md`). Two more mismatch seeds hold 60 dB at every corner and frequency, at 60.0 dB at worst (`doc/psrr_seeds.md`), and the crossings of the corners are recorded in `doc/crossings.md`. The noise of the trim node at 1 kHz is 62 nV/rtHz at typ (`trim_nv_1k`, `make noise`), which the 200 kHz figure does not show. In these runs some operating points of the psrr bench converged only through ngspice's transient fallback, which `signoff` noted. The bench now holds the detector and trim nodes at the detector return while the operating point is found, and none of its 27 runs fell through, but one of 765 standalone operating points over the codes, corners and samples still did. Its plain rejection figures moved by -0.06 dB at slow and by less than 0.01 dB at typ and fast (`doc/notes/psrr_operating_point.md`), and the table above was not run again. The last lines of these runs were `SIGNOFF FAIL` for `snica.toml`, before the stopped run was listed, and `SIGNOFF PASS` for `core.toml`. `.ci/run` on fresh clones of commits a5b2210 and 674f0bc with an empty HOME then gave the same channel figures and the same stopped run, and ended `SIGNOFF PASS` for `core.toml` and `SIGNOFF OPEN` for `snica.toml`. The design is not signed off: the model, the logic's bench and flow, the datasheet and three of the four planted faults are not built yet, and `signoff/pending` lists each of them.
+
+## Design figures
+
+In the run of the table above, `amplifier_nv` (25.5 nV/rtHz at typ) leaves out the trim path, and the difference from `input_nv` (37.0) is the cooled trim output's 27 nV/rtHz. The channel deck's 10 pF on `vref` and its `abstol` of 10 pA ended its solver stops at the slow corner in all but one run (`doc/notes/channel_solver_stops.md`).
+
+The core measures 49,251 um² (`signoff run signoff/core.toml`). The C-only extraction (`make pex`) gives 78.9 fF of wiring on `inp` and 70.1 fF on `inn`. Added to the schematic's 216, 211 and 232 fF a side at typ, slow and fast (`doc/notes/first_stage_input_capacitance.md`), A1's input comes to about 295, 290 and 311 fF on `inp` and 286, 281 and 302 fF on `inn`. These are sums of the two figures, not measured ones, and at fast both sides pass the plan's bound of 0.3 pF by 2 to 11 fF, 15 fF of it from the `vss` track beside `inp`. The bound stands for a loss of about 0.4 dB of gain on the 300 kOhm source, which the gain rows measure directly on the extracted core.
+
+## CPU time
+
+The budget is a ratio to the first cut (commit 1542cb0), measured side by side on one machine, because machines of this kind differ in speed by about 2.5 times. Each pair below was started together on this machine (AMD EPYC, 8 cores, KVM) on 2026-12-23 with `/usr/bin/time` around `signoff sim signoff/snica.toml BENCH --corner typ --samples 0 -j 1` (psrr with `--at fripple=190e3`), while other benches loaded the machine. The figures are user plus system seconds of one run, with the core extracted in this design's runs.
+
+| Bench | First cut | This design | Ratio | Limit |
+|---|---|---|---|---|
+| `channel`, one plain run at typ, commit d5773f8 (21:30 UTC) | 1588.6 s (0.84 ms) | 648.8 s (0.70 ms) | 0.408 | 0.40 |
+| `channel`, one plain run at typ, commit 154f08d (22:42 UTC) | 1582.6 s | 671.1 s | 0.424 | 0.40 |
+| `psrr`, one plain run at typ, 190 kHz ripple, commit d5773f8 (22:09 UTC) | 333.1 s (0.35 ms) | 138.2 s (0.30 ms in two runs) | 0.415 | 0.40 |
+| `psrr`, the same, commit 154f08d (22:42 UTC) | 400.9 s | 160.0 s | 0.399 | 0.40 |
+| `channel`, one plain run at typ, commit b8f2ed0 (2026-12-24, 08:17 UTC) | 984.1 s | 371.3 s | 0.377 | 0.40 |
+
+Commits d5773f8 and 154f08d have the same circuit and decks. Both benches sit at or just over the limit of 0.40, and `signoff/pending` keeps this open as `ci-time`. An earlier pair on commit 09d5f50, before the core's dummy switches and `vss` track were drawn, gave 0.39 and 0.34. The channel's saving comes mostly from the logic bridge (`doc/notes/logic_trtol.md`): ngspice tightens `trtol` to 1 for the whole circuit once XSPICE instances are present, and the deck set it back to 7 in these runs. Commit 1a126be left it at 1 for a while, which cost 1.8 times the CPU of a run and did not end the solver stops, so commit b8f2ed0 set it back to 7 (`doc/notes/channel_solver_stops.md`). The pair of commit b8f2ed0 ran while four held-out channel runs loaded the same machine. The psrr run's comes from its shorter ripple run and its trim run, which steps the detector towards zero (`doc/notes/psrr_startup_tail.md`). Half of the channel run's time points fall in the first 10 ns of the four clock edges of each period. A longer step cap between the edges stopped runs, so it was not kept (`doc/notes/channel_solver_stops.md`).
+
+`signoff run signoff/snica.toml` runs 12 channel runs, 27 psrr runs, 63 trim runs, 60 comparator runs and 8 short runs. `.ci/run` on a fresh clone of commit 674f0bc with an empty HOME, with nothing else running on this machine, took 26.2 minutes on 8 cores and 201 CPU minutes in all by `/usr/bin/time` (the build, the tests and both sign-off runs, with the one stopped channel run ending at 635 of its 700 us). Split over 2 cores, that is about 101 minutes, more once the runs do not pack evenly, so a 2-core machine of this speed would need a little over 100 minutes, within the 120 minutes of CI but not under the 100 aimed for. This is an estimate, not a measurement on 2 cores, and it is listed in `signoff/pending`. Each bench's `minutes` is at least three times its longest single run timed here: channel 35 against 671 s, psrr 10 against 160 s, noise 10 against 162 s, startup 10 against 89 s, loops 5 against 59 s, trim and comparator 5 against about 10 s.
+
+## Commands on a fresh clone
+
+Each command below was run once on a fresh clone of commit f56e8b2 on 2026-12-24, with an empty HOME and pinned to two cores, in the order given. Each exited 0 except `make cal`. These are the lines each printed, less the build steps and the rows that repeat the figures.
+
+| Command | What it printed |
+|---|---|
+| `make layout` | `build/layout/core.gds: EXTBlock on 87 resistor areas` |
+| `make drc` | `PASS drc 1 of 1 items passed`, then `SIGNOFF PARTIAL core (not signed off)`, since `--only drc` leaves the other checks out |
+| `make lvs` | `PASS lvs 1 of 1 items passed`, `core.area_um2=49251`, then `SIGNOFF PARTIAL core` |
+| `make pex` | `wrote build/extracted/core.spice` |
+| `make noise` | typ `input_nv=38.324, amplifier_nv=25.765, total_nv=80.259, trim_nv_1k=62.05`; slow `input_nv=38.894, amplifier_nv=26.558, total_nv=77.706, trim_nv_1k=61.671` |
+| `make psrr CORNER=fast` | plain `psrr_db` 60.111, 73.687 and 108.83 at 10 kHz, 190 kHz and 1.1 MHz, code 67; two mismatch samples 60.076 to 60.178, 69.429 to 74.434 and 102.84 to 105.83, codes 63 to 67 |
+| `make sim CORNER=typ` | `gain_db=62.032, settle_us=58.738, offset_before_uv=41.373, offset_after_uv=1.5342, code=66, done_us=550, power_uw=336` |
+| `make cal CORNER=slow SEED=7` | plain run `gain_db=55.392, offset_before_uv=-178.61, offset_after_uv=5.3349, code=55`; sample 70002 stopped with `timestep too small` at 9.71 us, so `signoff sim` gave no mismatch figures and exited 1, and make exited 2 |
+
+The run folder of sample 70001 held `offset_before_uv = 105.507`, `offset_after_uv = 4.26481` and `code = 69`, which the command did not print. `make cal` now prints a table of every run's code and offsets from its run folders (`build/cal/runs.md`) after `signoff sim`, and still exits nonzero when a run stops. The stop at 9.71 us is one of the solver stops listed as `channel-stops` in `signoff/pending`.
