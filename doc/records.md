@@ -64,6 +64,14 @@ Commits d5773f8 and 154f08d have the same circuit and decks. Both benches sit at
 
 `signoff run signoff/snica.toml` runs 12 channel runs, 27 psrr runs, 63 trim runs, 60 comparator runs and 8 short runs. `.ci/run` on a fresh clone of commit 674f0bc with an empty HOME, with nothing else running on this machine, took 26.2 minutes on 8 cores and 201 CPU minutes in all by `/usr/bin/time` (the build, the tests and both sign-off runs, with the one stopped channel run ending at 635 of its 700 us). Split over 2 cores, that is about 101 minutes, more once the runs do not pack evenly, so a 2-core machine of this speed would need a little over 100 minutes, within the 120 minutes of CI but not under the 100 aimed for. This is an estimate, not a measurement on 2 cores, and it is listed in `signoff/pending`. Each bench's `minutes` is at least three times its longest single run timed here: channel 35 against 671 s, psrr 10 against 160 s, noise 10 against 162 s, startup 10 against 89 s, loops 5 against 59 s, trim and comparator 5 against about 10 s.
 
+## Flow of the calibration logic
+
+`signoff sim signoff/snica.toml flow --out build/flow_sim -j 1`, pinned to two cores with `taskset` and with OpenROAD on two threads, ran `flow/run.sh` on commit 1f8ff13 on 2026-12-24 in 87 s of wall time and 108 CPU seconds (89.4 s user and 18.2 s system by `/usr/bin/time`). It printed `route_violations = 0`, `setup_slack_ns = 3999.02` and `hold_slack_ns = 0.123741`, the worst of the slow and fast corners with the 5 % derate, and the bench's `minutes` is set to 5, over three times that run. The routed block holds 181 cells (25 registers, 25 buffers added by timing repair and 5 clock buffers) in 2,711 um² of cells on a die of 16,191 um². The constraints give every input and output 1 us of the 5 us period, which leaves about 4 us of setup slack on the port paths. The worst hold slack is at the fast corner, above the flow's hold margin of 0.1 ns.
+
+## Noise bench with the trim node's spectrum
+
+`signoff sim signoff/snica.toml noise --corner typ,slow -j 2 --out build/noise_dev` on the deck of commit 4d2ca4a, which adds the trim node's spectrum from 10 Hz to 20 kHz after the printed figures, gave the same figures as the sign-off run on the sources of commit f56e8b2: typ `input_nv=38.324, amplifier_nv=25.765, total_nv=80.259, trim_nv_1k=62.05`, slow `input_nv=38.894, amplifier_nv=26.558, total_nv=77.706, trim_nv_1k=61.671`, with the core extracted. Both runs together took 178 s of wall time and 298 s of user time on two cores. The spectrum falls from about 570 nV/rtHz at 10 Hz to about 28 nV/rtHz at 20 kHz at typ. The datasheet's noise plot shows it once a sign-off run has been made with this deck.
+
 ## Commands on a fresh clone
 
 Each command below was run once on a fresh clone of commit f56e8b2 on 2026-12-24, with an empty HOME and pinned to two cores, in the order given. Each exited 0 except `make cal`. These are the lines each printed, less the build steps and the rows that repeat the figures.
