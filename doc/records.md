@@ -87,4 +87,12 @@ Each command below was run once on a fresh clone of commit f56e8b2 on 2026-12-24
 | `make sim CORNER=typ` | `gain_db=62.032, settle_us=58.738, offset_before_uv=41.373, offset_after_uv=1.5342, code=66, done_us=550, power_uw=336` |
 | `make cal CORNER=slow SEED=7` | plain run `gain_db=55.392, offset_before_uv=-178.61, offset_after_uv=5.3349, code=55`; sample 70002 stopped with `timestep too small` at 9.71 us, so `signoff sim` gave no mismatch figures and exited 1, and make exited 2 |
 
-The run folder of sample 70001 held `offset_before_uv = 105.507`, `offset_after_uv = 4.26481` and `code = 69`, which the command did not print. `make cal` now prints a table of every run's code and offsets from its run folders (`build/cal/runs.md`) after `signoff sim`, and still exits nonzero when a run stops. The stop at 9.71 us is one of the solver stops listed as `channel-stops` in `signoff/pending`.
+The run folder of sample 70001 held `offset_before_uv = 105.507`, `offset_after_uv = 4.26481` and `code = 69`, which the command did not print. `make cal` now prints a table of every run's code and offsets from its run folders (`build/cal/runs.md`) after `signoff sim`. On a fresh clone of commit 8ab5628 (empty HOME, pinned to two cores) it printed the same plain-run line and this table, and exited 2 because sample 70002 stopped again at 9.71 us:
+
+| Corner | Sample | Run | Gain (dB) | Settling (us) | Offset before (uV) | Offset after (uV) | Code | Done (us) | Power (uW) |
+|---|---|---|---|---|---|---|---|---|---|
+| slow | none | finished | 55.39 | 63.9 | -179 | 5.3 | 55 | 550 | 222 |
+| slow | 70001 | finished | 55.31 | 63.9 | 106 | 4.3 | 69 | 550 | 221 |
+| slow | 70002 | stopped at 9.71 us |  |  |  |  |  |  |  |
+
+The stop at 9.71 us, just after the supply ramp, is one of the solver stops listed as `channel-stops` in `signoff/pending`.
