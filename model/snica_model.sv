@@ -19,14 +19,12 @@ module snica_model (
     real a1_cubic             = 0.0;
     real bp_f0                = 200.0e3;
     real bp_q                 = 2.1;
-    real bp_h0                = 10.0;
-    real bp_swing             = 0.45;
+    real bp_h0                = -10.0;
     real demod_phase_deg      = 18.0;
     real lp_gain              = 2.0;
     real lp_f0                = 20.0e3;
     real lp_q                 = 0.7;
     real lp_cubic             = 0.0;
-    real lp_swing             = 1.0;
     real trim_step_uv         = 20.0;
     real trim_half_uv         = -10.0;
     real trim_zero_uv         = 0.0;
@@ -49,30 +47,26 @@ module snica_model (
 
     // Read one parameter line
     task automatic set_parameter(input string name, input real value);
-        case (name)
-            "input_loss":           input_loss = value;
-            "a1_gain":              a1_gain = value;
-            "a1_pole_hz":           a1_pole_hz = value;
-            "a1_cubic":             a1_cubic = value;
-            "bp_f0":                bp_f0 = value;
-            "bp_q":                 bp_q = value;
-            "bp_h0":                bp_h0 = value;
-            "bp_swing":             bp_swing = value;
-            "demod_phase_deg":      demod_phase_deg = value;
-            "lp_gain":              lp_gain = value;
-            "lp_f0":                lp_f0 = value;
-            "lp_q":                 lp_q = value;
-            "lp_cubic":             lp_cubic = value;
-            "lp_swing":             lp_swing = value;
-            "trim_step_uv":         trim_step_uv = value;
-            "trim_half_uv":         trim_half_uv = value;
-            "trim_zero_uv":         trim_zero_uv = value;
-            "offset_uv":            offset_uv = value;
-            "comparator_offset_mv": comparator_offset_mv = value;
-            "noise_nv":             noise_nv = value;
-            "step_ns":              step_ns = value;
-            default: $fatal(1, "snica_model: unknown parameter %s", name);
-        endcase
+        if (name == "input_loss") input_loss = value;
+        else if (name == "a1_gain") a1_gain = value;
+        else if (name == "a1_pole_hz") a1_pole_hz = value;
+        else if (name == "a1_cubic") a1_cubic = value;
+        else if (name == "bp_f0") bp_f0 = value;
+        else if (name == "bp_q") bp_q = value;
+        else if (name == "bp_h0") bp_h0 = value;
+        else if (name == "demod_phase_deg") demod_phase_deg = value;
+        else if (name == "lp_gain") lp_gain = value;
+        else if (name == "lp_f0") lp_f0 = value;
+        else if (name == "lp_q") lp_q = value;
+        else if (name == "lp_cubic") lp_cubic = value;
+        else if (name == "trim_step_uv") trim_step_uv = value;
+        else if (name == "trim_half_uv") trim_half_uv = value;
+        else if (name == "trim_zero_uv") trim_zero_uv = value;
+        else if (name == "offset_uv") offset_uv = value;
+        else if (name == "comparator_offset_mv") comparator_offset_mv = value;
+        else if (name == "noise_nv") noise_nv = value;
+        else if (name == "step_ns") step_ns = value;
+        else $fatal(1, "snica_model: unknown parameter %s", name);
     endtask
 
     task automatic read_parameters(input string path);
@@ -156,12 +150,8 @@ module snica_model (
         last_rise_ns = $realtime;
     end
 
-    function automatic real compress(input real x, input real cubic, input real swing);
-        real y;
-        y = x * (1.0 - cubic * x * x);
-        if (y > swing) y = swing;
-        if (y < -swing) y = -swing;
-        return y;
+    function automatic real compress(input real x, input real cubic);
+        return x * (1.0 - cubic * x * x);
     endfunction
 
     // Input difference after the source loading, before the modulator
@@ -179,18 +169,18 @@ module snica_model (
 
         // First stage, one pole
         a1_start = a1_state;
-        a1_state = a1_gain * compress(modulation * input_now, a1_cubic, 1.0)
-                 + (a1_start - a1_gain * compress(modulation * input_now, a1_cubic, 1.0)) * a1_decay;
+        a1_state = a1_gain * compress(modulation * input_now, a1_cubic)
+                 + (a1_start - a1_gain * compress(modulation * input_now, a1_cubic)) * a1_decay;
         a1_mean = 0.5 * (a1_start + a1_state);
         bp_in = a1_mean;
 
-        // Bandpass, inverting at f0, averaged over the step
-        bp_start = -bp_h0 * (2.0 * PI * bp_f0 / bp_q) * bp_x2;
+        // Bandpass, averaged over the step, with h0 negative where it inverts at f0
+        bp_start = bp_h0 * (2.0 * PI * bp_f0 / bp_q) * bp_x2;
         x1 = bp_p11 * bp_x1 + bp_p12 * bp_x2 + bp_g1 * bp_in;
         x2 = bp_p21 * bp_x1 + bp_p22 * bp_x2 + bp_g2 * bp_in;
         bp_x1 = x1;
         bp_x2 = x2;
-        bp_out = compress(0.5 * (bp_start - bp_h0 * (2.0 * PI * bp_f0 / bp_q) * bp_x2), 0.0, bp_swing);
+        bp_out = 0.5 * (bp_start + bp_h0 * (2.0 * PI * bp_f0 / bp_q) * bp_x2);
 
         // Demodulator, whose outputs cross to undo the bandpass's inversion
         demodulated = -demodulation * bp_out;
@@ -200,7 +190,7 @@ module snica_model (
         x2 = lp_p21 * lp_x1 + lp_p22 * lp_x2 + lp_g2 * demodulated;
         lp_x1 = x1;
         lp_x2 = x2;
-        out = compress(lp_gain * (2.0 * PI * lp_f0) ** 2 * lp_x1, lp_cubic, lp_swing);
+        out = compress(lp_gain * (2.0 * PI * lp_f0) ** 2 * lp_x1, lp_cubic);
     endtask
 
     // Demodulator clock as a share of the step, from the delayed chopper phase
