@@ -10,7 +10,7 @@ SIM = signoff sim $(CONFIG)
 LEAVES := $(basename $(notdir $(wildcard cells/xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all deps netlist rtl sim cal psrr noise loops startup comparator test signoff crossings psrr-seeds channel-seeds clean layout drc lvs pex picture
+.PHONY: all deps netlist rtl sim cal psrr noise loops startup comparator test signoff crossings psrr-seeds channel-seeds clean layout drc lvs pex picture model-check linearity
 
 all: deps netlist rtl
 
@@ -60,7 +60,7 @@ doc/core_layout.png: build/layout/core.gds layout/picture.py
 	$(PYTHON) layout/picture.py $< $@
 
 # benches holding core simulate its extraction
-sim cal psrr noise loops startup comparator signoff crossings psrr-seeds channel-seeds: layout
+sim cal psrr noise loops startup comparator signoff crossings psrr-seeds channel-seeds model-check linearity: layout
 
 # regenerate the leaf schematics
 .PHONY: schematics
@@ -97,6 +97,14 @@ loops startup: all
 
 comparator: all
 	$(SIM) comparator --corner $(CORNER) --samples 20
+
+# model against the transistor channel at one corner
+model-check: all
+	$(SIM) model --corner $(CORNER)
+
+# long sweep of the model at every corner, recorded in doc/linearity.md
+linearity: all
+	$(PYTHON) -m snica.linearity --jobs $(JOBS)
 
 test: deps
 	$(PYTHON) -m pytest -v tests

@@ -115,6 +115,11 @@ def block_parameters(folder):
     # Fit the bandpass near its centre and the low-pass over its band
     frequency, (first_stage, bandpass, lowpass) = complex_table(folder / "blocks_ac.txt", 3)
     found["bp_f0"], found["bp_q"], found["bp_h0"] = model_fit.bandpass_fit(frequency, bandpass, 50e3, 800e3)
+
+    # Scale the centre gain so that the fit is exact in magnitude at the chopper frequency,
+    # where the fit over the band read about 1 % low at every corner.
+    measured = abs(complex(np.interp(CHOPPER, frequency, bandpass.real), np.interp(CHOPPER, frequency, bandpass.imag)))
+    found["bp_h0"] *= measured / abs(model_fit.bandpass_response(CHOPPER, found["bp_f0"], found["bp_q"], found["bp_h0"]))
     found["lp_f0"], found["lp_q"], found["lp_gain"] = model_fit.lowpass_fit(frequency, lowpass, 100, 60e3)
     a1_ac = complex(np.interp(CHOPPER, frequency, first_stage.real), np.interp(CHOPPER, frequency, first_stage.imag))
     return found, a1_ac
@@ -225,12 +230,12 @@ def model_step(image, params, code, step):
     return echoed(text, "dark_v"), echoed(text, "lit_v")
 
 
-def model_sweep(image, params, code):
-    text = run_model(image, params, f"+code={code}", f"+sweep_levels={SWEEP['levels']}",
-                     f"+span_uv={SWEEP['span_uv']}", f"+t_level_us={SWEEP['t_level_us']}")
+def model_sweep(image, params, code, sweep=SWEEP):
+    text = run_model(image, params, f"+code={code}", f"+sweep_levels={sweep['levels']}",
+                     f"+span_uv={sweep['span_uv']}", f"+t_level_us={sweep['t_level_us']}")
     pairs = re.findall(r"^level_uv = (\S+) out_v = (\S+)$", text, re.MULTILINE)
-    if len(pairs) != SWEEP["levels"]:
-        raise SimulationError(f"the model sweep printed {len(pairs)} of {SWEEP['levels']} levels")
+    if len(pairs) != sweep["levels"]:
+        raise SimulationError(f"the model sweep printed {len(pairs)} of {sweep['levels']} levels")
     levels, outputs = np.array(pairs, dtype=float).T
     return 1e-6 * levels, outputs
 

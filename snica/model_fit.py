@@ -40,6 +40,13 @@ def bandpass_fit(frequency, response, low, high):
     return w0 / (2 * math.pi), w0 / a, c / a
 
 
+def bandpass_response(frequency, f0, q, h0):
+    """Response of the fitted bandpass at one frequency."""
+    s = 2j * math.pi * frequency
+    w0 = 2 * math.pi * f0
+    return h0 * (w0 / q) * s / (s * s + (w0 / q) * s + w0 * w0)
+
+
 def lowpass_fit(frequency, response, low, high):
     """Fit H(s) = g w0^2 / (s^2 + (w0/q) s + w0^2) and return f0, q and the DC gain g."""
     s, h = _checked(frequency, response, low, high, 5)
