@@ -87,6 +87,7 @@ def main():
     options = parser.parse_args()
 
     out = (ROOT / options.out).resolve()
+    revision = commit()
     rows, failures = [], 0
     for corner in options.corners.split(","):
         folder, reason = bench(corner, out / corner, options.jobs)
@@ -113,7 +114,7 @@ def main():
     text = INTRODUCTION.format(limit=LIMIT_PCT, **SWEEP)
     text += "| Corner | Code | Slope (dB) | Nonlinearity (%) | Worst level (uV) | Status |\n"
     text += "|---|---|---|---|---|---|\n" + "\n".join(rows) + "\n\n"
-    text += (f"These figures come from `make linearity` on commit {commit()}, on the model with parameters from "
+    text += (f"These figures come from `make linearity` on commit {revision}, on the model with parameters from "
              f"`signoff sim signoff/snica.toml model --corner CORNER` (plain runs, no mismatch sample), "
              f"{failures} of {len(rows)} corners failed or missed.\n")
     record = ROOT / options.record

@@ -10,4 +10,4 @@ The least-squares biquad read the bandpass's magnitude at 200 kHz 1.1 to 1.3 % l
 
 ## Fix
 
-The bench scales `bp_h0` so that the fit's magnitude at 200 kHz equals the simulated one, and keeps the fitted f0 and Q. The errors then became -0.01, -0.32 and -0.07 dB. The rest of the slow corner's error was not traced. A frequency-domain sum over the odd harmonics of the measured first-stage and bandpass responses predicts the slow channel within 0.04 dB of the model, so the missing 0.3 dB lies in what the block runs leave out, most likely the phase of the chain near 127 degrees at slow, where one degree moves the gain by about 0.2 dB.
+The bench scales `bp_h0` so that the fit's magnitude at 200 kHz equals the simulated one, and keeps the fitted f0 and Q. The errors then became -0.01, -0.32 and -0.07 dB. The rest of the slow corner's error was not traced. A frequency-domain sum over the odd harmonics of the measured first-stage and bandpass responses predicts the slow channel within 0.04 dB of the model, so the missing 0.3 dB lies in what the block runs leave out, most likely the settling of the two runs. The transistor channel starts from its dc operating point and the model from rest, and at slow the transistor output still moves by 3.8 mV between the windows at 30 and 35 us before the step and by 1.2 mV over the last 10 us after it, where the model settles on its own trajectory. The chain's phase near 127 degrees at slow, where one degree moves the gain by about 0.2 dB, is the other candidate.
