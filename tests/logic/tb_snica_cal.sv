@@ -19,14 +19,20 @@ module tb_snica_cal;
     real offset_uv = 0.0;
     integer failures = 0;
     integer cases = 0;
+    integer strobes = 0;
+    integer flipped = -1;
+    real margin;
 
     snica_cal dut (.*);
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
 
     // Decide like the channel: high while the offset exceeds the trim
+    // A flipped decision stands for noise, so it is flipped only within 4 LSB of its threshold.
     always @(posedge strobe) begin
-        cmp <= offset_uv > ($itor(code) - 64.0 - 0.5 * half) * LSB_UV;
+        margin = offset_uv - ($itor(code) - 64.0 - 0.5 * half) * LSB_UV;
+        cmp <= (margin > 0.0) ^ (strobes == flipped && margin < 4.0 * LSB_UV && margin > -4.0 * LSB_UV);
+        strobes <= strobes + 1;
     end
 
     function automatic integer expected_code(input real offset);
@@ -51,6 +57,7 @@ module tb_snica_cal;
         integer held;
         offset_uv = offset;
         @(negedge clk);
+        strobes = 0;
         enable = 1'b1;
         periods = 0;
         held = 1;
@@ -58,7 +65,7 @@ module tb_snica_cal;
             @(negedge clk);
             periods = periods + 1;
             if (periods == enable_periods) enable = 1'b0;
-            if (periods >= 3 && periods < 18 && code != 7'd64) held = 0;
+            if (periods >= 3 && periods < 17 && code != 7'd64) held = 0;
             if (periods >= 3 && periods < 110 && !half) held = 0;
         end
         check($sformatf("done within 111 periods at %0.1f uV (%0d)", offset, periods), done && periods <= 111);
@@ -106,6 +113,18 @@ module tb_snica_cal;
 
         // Restart on a new rising edge
         calibrate(253.0, 200);
+
+        // Flip each single decision in turn near the thresholds of the first trials
+        for (k = 0; k < 24; k = k + 1) begin
+            flipped = k;
+            calibrate(-10.0 - 2.0, 200);
+            calibrate(-10.0 + 2.0, 200);
+            calibrate(-10.0 - 3.9 * LSB_UV, 200);
+            calibrate(-10.0 + 3.9 * LSB_UV, 200);
+            calibrate(630.0 - 2.0, 200);
+            calibrate(630.0 + 2.0, 200);
+        end
+        flipped = -1;
 
         $display("%0d passed, %0d failed", cases - failures, failures);
         $finish;
