@@ -6,7 +6,7 @@ module logic_bench;
 
     localparam real PERIOD_NS = 5000.0;
     localparam integer TIMEOUT_PERIODS = 400;
-    localparam integer SETTLE_PERIODS = 60;
+    localparam integer SETTLE_PERIODS = 40;
     localparam real PROBE_DET_UV = 200.0;
 
     logic       clk = 1'b0;

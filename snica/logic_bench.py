@@ -16,6 +16,7 @@ SOURCES = ("rtl/snica_cal.sv", "model/snica_model.sv", "benches/logic_bench.sv")
 DONE_LIMIT_US = 600.0
 OFFSET_LIMIT_UV = 30.0
 CI_NOISE_PARTS = 40
+MODEL_PARAMETERS = ROOT / "tests/cases/logic_model.params"
 RUN_SECONDS = 1200
 
 PROBE = re.compile(r"^probe null_code (\S+) uv_per_code (\S+)$")
@@ -149,7 +150,7 @@ class Bench:
     """One compiled image of the logic, the model and the bench top."""
 
     def __init__(self, work, model=None, jobs=2):
-        self.work = Path(work)
+        self.work = Path(work).resolve()
         self.work.mkdir(parents=True, exist_ok=True)
         self.model = Path(model) if model else ROOT / SOURCES[1]
         self.jobs = max(1, jobs)
@@ -188,7 +189,7 @@ class Bench:
 
     def probe(self, name, parameters=None):
         """Null position and input scale of the model."""
-        plusargs = [f"+model_params={parameters}"] if parameters else []
+        plusargs = [f"+model_params={Path(parameters).resolve()}"] if parameters else []
         probe = self.run(name, plusargs)["probe"]
         if probe is None:
             raise BenchError(f"{name}: no probe line")
@@ -232,7 +233,7 @@ def noisy_parts(bench, parts, parameters, probe, label):
         file = write_parameters(bench.work / f"{label}_{name}.params", values)
         path = bench.work / f"{label}_{name}.txt"
         path.write_text(f"{name} det {det_uv} 0 0 -1\n")
-        result = bench.run(f"{label}_{name}", [f"+model_params={file.name}", f"+noise_seed={seed}",
+        result = bench.run(f"{label}_{name}", [f"+model_params={file}", f"+noise_seed={seed}",
                                                 f"+null_code={probe[0]:.6f}", f"+uv_per_code={probe[1]:.6f}",
                                                 f"+cases={path.name}"])
         if len(result["cases"]) != 1:
@@ -282,11 +283,13 @@ def main(argv=None):
             raise BenchError("the reset test printed no samples")
         print(f"reset test: {reset[1]} unknown of {reset[0]} samples", flush=True)
 
-        # Cases around the typical model
-        probe = bench.probe("probe")
+        # Cases around the typical model, on a coarser time step
+        settings = read_parameters(MODEL_PARAMETERS)
+        probe = bench.probe("probe", MODEL_PARAMETERS)
         print(f"typical model: null at code {probe[0]:.3f}, {probe[1]:.3f} uV per code", flush=True)
         print(f"running {logic_cases.CASES.relative_to(ROOT)}", flush=True)
-        cases = bench.run_cases("cases", logic_cases.CASES, probe)
+        cases = bench.run_cases("cases", logic_cases.CASES, probe,
+                                [f"+model_params={MODEL_PARAMETERS.resolve()}"])
         flipped = sum(1 for case in cases if case["flips"] > 0)
         failures = report_failures(cases, "case")
         print(f"{len(cases)} cases, {flipped} with a decision flipped, {failures} failed", flush=True)
@@ -296,11 +299,11 @@ def main(argv=None):
 
         def trim_part(row):
             name, offset = row
-            file = write_parameters(bench.work / f"{name}.params", {"trim_zero_uv": offset})
-            part_probe = bench.probe(f"{name}_probe", file.name)
+            file = write_parameters(bench.work / f"{name}.params", dict(settings, trim_zero_uv=offset))
+            part_probe = bench.probe(f"{name}_probe", file)
             path = bench.work / f"{name}.txt"
             path.write_text(f"{name} det 0 0 0 -1\n")
-            result = bench.run(name, [f"+model_params={file.name}", f"+null_code={part_probe[0]:.6f}",
+            result = bench.run(name, [f"+model_params={file}", f"+null_code={part_probe[0]:.6f}",
                                       f"+uv_per_code={part_probe[1]:.6f}", f"+cases={path.name}"])
             if len(result["cases"]) != 1:
                 raise BenchError(f"{name}: no case result")
@@ -310,10 +313,10 @@ def main(argv=None):
         part_failures = report_failures(parts, "trim part")
         print(f"{len(parts)} trim parts, {part_failures} failed", flush=True)
 
-        # Short noisy calibration at typ
+        # Short noisy calibration at typ, on the model's own time step
         rows = read_table(logic_cases.NOISE_PARTS, 4)[:args.noise_parts]
         print(f"calibrating {len(rows)} parts with noise", flush=True)
-        noisy = noisy_parts(bench, rows, None, probe, "noise")
+        noisy = noisy_parts(bench, rows, None, bench.probe("noise_probe"), "noise")
         share = share_inside(noisy)
         for case in noisy:
             if abs(case["residual_uv"]) > OFFSET_LIMIT_UV:

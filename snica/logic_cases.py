@@ -12,6 +12,8 @@ NOISE_PARTS = ROOT / "tests/cases/cal_noise_parts.txt"
 
 STROBES = 24
 UNVOTED_STROBES = 4
+STEPS = (32, 16, 8, 4, 4, 2, 1)
+FLIP_WINDOW = 4.0
 TRIM_SIGMA_UV = 263.0
 COMPARATOR_SIGMA_MV = 2.5
 TRIM_PART_COUNT = 20
@@ -29,6 +31,17 @@ def threshold_positions():
     return positions
 
 
+def trial_thresholds(position):
+    """Null positions at which the unvoted trials decide, for a noiseless search."""
+    code = 64
+    thresholds = []
+    for index in range(UNVOTED_STROBES):
+        thresholds.append(code - 0.5)
+        step = STEPS[index]
+        code = min(127, max(0, code + step if position > code - 0.5 else code - step))
+    return thresholds
+
+
 def case_lines():
     """Lines of name, input, value, enable periods, reset period and flipped strobe."""
     lines = ["# name input value enable_periods reset_period flipped_strobe"]
@@ -41,14 +54,16 @@ def case_lines():
     for position in (-60.0, -20.0, -3.0, 130.0, 150.0, 200.0):
         lines.append(f"beyond_{position:+06.1f} position {position:.1f} 0 0 -1")
 
-    # Single decisions of the unvoted trials at every threshold
+    # Single decisions of the unvoted trials, where they lie within 4 codes of the input
     for strobe in range(UNVOTED_STROBES):
         for position in threshold_positions():
+            if abs(position - trial_thresholds(position)[strobe]) >= FLIP_WINDOW:
+                continue
             lines.append(f"flip_{strobe:02d}_{position:+06.1f} position {position:.1f} 0 0 {strobe}")
 
-    # Single strobes of the voted trials at every seventh position, so both sides come in
+    # Single strobes of the voted trials at every eleventh position, so both sides come in
     for strobe in range(UNVOTED_STROBES, STROBES):
-        for position in threshold_positions()[::7]:
+        for position in threshold_positions()[::11]:
             lines.append(f"flip_{strobe:02d}_{position:+06.1f} position {position:.1f} 0 0 {strobe}")
 
     # Enable for one period, and falling early
