@@ -19,14 +19,19 @@ module snica_cal (
 
     // Trial lengths in clock periods, 108 in all
     // The first trial is also the wait for the filters after power-up. Trials 1 to 3
-    // follow the larger steps, whose settling error the redundant steps absorb.
+    // follow the larger steps, whose settling error the redundant steps absorb. The
+    // low-pass overshoots by about 5 % at the slow corner and is back within 2.5 % only
+    // 11 periods after a step, so the voted trials after the 4-code steps wait longest.
     function automatic logic [4:0] trial_length(input logic [2:0] trial);
         case (trial)
             3'd0:    trial_length = 5'd14;
             3'd1:    trial_length = 5'd12;
             3'd2:    trial_length = 5'd8;
             3'd3:    trial_length = 5'd6;
-            default: trial_length = 5'd17;
+            3'd4:    trial_length = 5'd19;
+            3'd5:    trial_length = 5'd19;
+            3'd6:    trial_length = 5'd17;
+            default: trial_length = 5'd13;
         endcase
     endfunction
 
