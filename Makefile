@@ -10,7 +10,7 @@ SIM = signoff sim $(CONFIG)
 LEAVES := $(basename $(notdir $(wildcard cells/xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all deps netlist rtl sim cal psrr noise loops startup comparator test signoff crossings psrr-seeds channel-seeds clean layout drc lvs pex picture
+.PHONY: all deps netlist rtl sim cal psrr noise loops startup comparator test signoff crossings psrr-seeds channel-seeds clean layout drc lvs pex picture logic logic-cases cal-noise
 
 all: deps netlist rtl
 
@@ -100,6 +100,26 @@ comparator: all
 
 test: deps
 	$(PYTHON) -m pytest -v tests
+
+# calibration logic around the model: cases, flipped decisions, reset and a short noisy run
+logic: deps
+	$(PYTHON) -m snica.logic_bench --work build/logic
+
+# rewrite the logic bench's case lists
+logic-cases: deps
+	$(PYTHON) -m snica.logic_cases
+
+# calibration with seeded noise on the model at every corner, outside CI
+# The model bench writes each corner's parameters first, unless MODEL_RUNS already holds them.
+CAL_NOISE_PARTS ?= 1000
+MODEL_RUNS ?= build/model
+
+cal-noise: all layout
+	@for corner in typ slow fast; do \
+		test -f $(MODEL_RUNS)/spec/model/$$corner/model.params || { \
+			$(SIM) model -j $(JOBS) --corner typ,slow,fast --out $(MODEL_RUNS) || exit 1; break; }; \
+	done
+	$(PYTHON) -m snica.cal_noise --runs $(MODEL_RUNS) --parts $(CAL_NOISE_PARTS) --work build/cal_noise
 
 signoff: all
 	signoff run $(CONFIG)

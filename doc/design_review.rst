@@ -29,17 +29,17 @@ First review
      - A plain binary search truncates, so the residual lies between 0 and 20 uV, and with the comparator offset the worst case reaches 31 to 35 uV.
      - Misses ``offset_trimmed``
      - Every trial is made half an LSB low (``half``), released at ``done``, so the code rounds. The comparator is designed for a 2.5 mV sigma.
-     - The logic test in ``make test`` sets offsets 0.1 LSB on each side of code thresholds in both signs. Row ``offset_trimmed``. Project row ``comparator_design`` holds the offset sigma of ``comparator`` to 2.5 mV.
+     - The logic test in ``make test`` and the ``logic`` bench around the model set offsets 0.1 LSB on each side of every code threshold in both signs (row ``logic_bench``). Row ``offset_trimmed``. Project row ``comparator_design`` holds the offset sigma of ``comparator`` to 2.5 mV.
    * - 4
      - A register reset to code 0 saturates the output during the wait, and the MSB trial then overshoots at the slow corner, losing the MSB for offsets of 10 to 19 uV.
      - Misses ``offset_trimmed`` at the slow corner
-     - Code 64 is held from reset through a 16-period wait that is the MSB trial. Bits 5 and 4 get 16 periods, bits 3 and 2 get 12, and ``done`` comes at 108 periods.
-     - The logic test checks code 64 and ``half`` through the wait and ``done`` within 111 periods. The model sweep of the offset in 0.25 uV steps is not built yet. Row ``offset_trimmed`` at the slow corner.
+     - Code 64 is held from reset through a 14-period wait that is the first trial, and ``done`` comes at 108 periods.
+     - The logic test checks code 64 and ``half`` through the wait and ``done`` within 111 periods. The ``logic`` bench runs the model at 0.1 LSB from every threshold, and the same cases pass on the slow and fast corners' model parameters outside CI (``doc/notes/voted_trial_settling.md``). The model sweep of the offset in 0.25 uV steps is not built. Row ``offset_trimmed`` at the slow corner.
    * - 5
      - Each strobe sees about 15 uV rms of input noise on silicon, so the last two bits are close to random and about 10 % of parts end outside 30 uV. ngspice transients are noiseless and can't show it.
      - Misses the offset requirement on silicon
-     - Bits 1 and 0 are decided by a majority of five strobes after an 8-period settle.
-     - The majority vote is in the logic and its test. The calibration on the model with seeded noise is not built yet.
+     - The last four trials, which the redundant steps can't correct, are each decided by a majority of five strobes, one every 2 periods.
+     - ``make cal-noise`` calibrates 1000 fixed-seed parts on the model with seeded noise at each corner and records the share inside 30 uV in ``doc/cal_noise.md``. A stretch row prints the share of 40 parts at typ from the ``logic`` bench.
    * - 6
      - The trim path's own 300 kOhm is inside the IP and gives about 70 nV/rtHz, against the 40 nV/rtHz row.
      - Blocks the noise row
@@ -122,7 +122,7 @@ The plan was revised after the first transistor-level cut (cooled trim output, t
      - The correcting search is paid from 12 spare periods, but ``done`` comes 550 us after ``enable``, so only 10 are spare. Two voted re-trials would shorten the upper trials until the noiseless run reverses a decision itself.
      - Blocks ``cal_time``, misses the offset row on silicon
      - A sub-binary search (steps 32, 16, 8, 4, 4, 2 and 1 codes from code 64, clamped, the second 4-code step voted) that ends at the best code with any one decision flipped, with ``done`` within 600 us.
-     - Not built yet. The logic bench with each decision flipped in turn is listed in ``signoff/pending`` (``snica:spec:logic_bench`` and ``revote-upper-bits``). Row ``cal_time`` holds the present search.
+     - The ``logic`` bench flips each single decision in turn (row ``logic_bench``), and the logic test in ``make test`` does the same with an ideal comparator. The trial before the 2-code step is voted as well as the plan's three, because no later step can undo a wrong decision there either. Row ``cal_time`` holds the search on transistors.
    * - 12
      - The cooled amplifier's gate is the only gate on the trim node, so supply coupling there is chopped and amplified like the detector. A pair in a well at ``vdd`` or a plain tail gives 40 to 50 dB.
      - Blocks the supply-rejection row
