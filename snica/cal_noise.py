@@ -35,10 +35,12 @@ def calibrate_corner(bench, runs, corner, rows):
 def summary_lines(corner, parts):
     """Share inside the limit, worst residual and every part outside it."""
     share = logic_bench.share_inside(parts)
-    worst = max(parts, key=lambda part: abs(part["residual_uv"]))
+    inside_range = [part for part in parts if -0.5 <= part["position"] <= 127.5]
+    worst = max(inside_range, key=lambda part: abs(part["residual_uv"]))
     late = [part for part in parts if not 0.0 < part["done_us"] <= logic_bench.DONE_LIMIT_US]
     lines = [f"{corner}: {share:.1f} % of {len(parts)} parts inside {logic_bench.OFFSET_LIMIT_UV:.0f} uV, "
-             f"worst {worst['residual_uv']:.1f} uV ({worst['name']}), {len(late)} without done in time"]
+             f"{len(parts) - len(inside_range)} beyond the trim range, worst of the others "
+             f"{worst['residual_uv']:.1f} uV ({worst['name']}), {len(late)} without done in time"]
     for part in parts:
         if abs(part["residual_uv"]) > logic_bench.OFFSET_LIMIT_UV:
             lines.append(f"{corner}: outside {part['name']} det {part['det_uv']:.1f} uV, "

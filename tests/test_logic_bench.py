@@ -155,3 +155,21 @@ def test_reset_and_one_case_on_the_model(tmp_path):
     result = bench.run_cases("one", cases, probe, [f"+model_params={logic_bench.MODEL_PARAMETERS}"])
     assert result[0]["code"] == 70
     assert logic_bench.case_failures(result[0]) == []
+
+
+def test_noise_summary_separates_parts_beyond_the_range():
+    from snica import cal_noise
+    parts = [
+        {"name": "a", "position": 60.2, "code": 60, "residual_uv": 4.0, "done_us": 552.5,
+         "det_uv": 0.0, "comparator_offset_mv": 0.0, "seed": 1},
+        {"name": "b", "position": 61.9, "code": 60, "residual_uv": 38.0, "done_us": 552.5,
+         "det_uv": 0.0, "comparator_offset_mv": 0.0, "seed": 2},
+        {"name": "c", "position": -5.4, "code": 0, "residual_uv": -110.0, "done_us": 552.5,
+         "det_uv": 0.0, "comparator_offset_mv": 0.0, "seed": 3},
+    ]
+    share, lines = cal_noise.summary_lines("slow", parts)
+    print("\n".join(lines))
+    assert share == pytest.approx(100.0 / 3)
+    assert "1 beyond the trim range" in lines[0]
+    assert "worst of the others 38.0 uV (b)" in lines[0]
+    assert len(lines) == 3
