@@ -9,7 +9,7 @@ from snica import logic_bench, logic_cases
 from snica.logic_bench import BenchError
 
 # Input noise of the channel, detector resistance included (total_nv of the noise bench)
-NOISE_NV = {"typ": 80.3, "slow": 77.7, "fast": 80.3}
+NOISE_NV = {"typ": 80.3, "slow": 77.7, "fast": 89.2}
 
 
 def corner_parameters(runs, corner):
