@@ -25,7 +25,7 @@ The offset after trim is taken from the final code and the null position, which 
 
 ## Results
 
-These figures come from `make cal-noise MODEL_RUNS=...` on commit d060015, on the model with the parameters that `signoff sim signoff/snica.toml model --corner typ,slow,fast -j 1` wrote at commit 58ea16d (block runs of the schematics with the extracted core).
+These figures come from `make cal-noise` on commit 2ca89d9 with an empty `build/model`, so the target first ran the model bench at the same commit (block runs of the schematics with the extracted core). The same run on the parameters of commit 58ea16d, whose bandpass gain was about 1 % lower, gave the same shares and residuals.
 
 | Corner | Inside 30 uV | Outside | Beyond the trim range | Worst of the others (uV) | Noise at the strobe (uV rms) |
 |---|---|---|---|---|---|
@@ -33,6 +33,6 @@ These figures come from `make cal-noise MODEL_RUNS=...` on commit d060015, on th
 | slow | 95.0 % | 50 | 1 | -48.0 | 21.1 |
 | fast | 98.1 % | 19 | 0 | -44.6 | 18.8 |
 
-Every part asserted `done` 552.5 us after `enable`, which the bench raises at a falling clock edge. The part beyond the trim range at slow (`noise_part_0377`, 1232 uV below zero at a trim zero of +182 uV) ends at code 0 as it should. The noise at the strobe was measured in a scratch testbench of the model held at its null code over 4000 periods, which is not kept.
+Every part asserted `done` 552.5 us after `enable`, which the bench raises at a falling clock edge. The part beyond the trim range at slow (`noise_part_0377`, 1232 uV below zero at a trim zero of +182 uV) ends at code 0 as it should. The noise at the strobe was measured in a scratch testbench of the model held at its null code over 4000 periods, with the parameters of commit 58ea16d, and is not kept.
 
 The typical corner holds all but two parts, which end 30.4 and 31.5 uV off. At the slow and fast corners the noise at the strobe is 1.5 to 1.7 times that at typ, because the detuned bandpass lowers the gain to the detector more than the noise. Strobes 10 us apart are correlated by 0.46 to 0.69, so a vote of five strobes averages little, and a wrong vote in one of the last four trials leaves the part one or two codes off. The cause is recorded in `doc/notes/calibration_noise_corners.md`, and the shortfall is listed in `signoff/pending`.
