@@ -7,6 +7,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=${1:-${SIGNOFF_DIR:-$root/build/flow}}
 work=$(cd "$(dirname "$work")" && pwd)/$(basename "$work")
 threads=${FLOW_THREADS:-2}
+flow_home=${FLOW_HOME:-/opt/orfs/flow}
 
 # Start from the RTL as it stands
 rm -rf "$work/results" "$work/logs" "$work/reports" "$work/objects"
@@ -15,7 +16,7 @@ mkdir -p "$work"
 # Run the stock flow to the routed and reported design
 echo "flow: snica_cal in $work, $threads threads"
 status=0
-make -C "$FLOW_HOME" --no-print-directory \
+make -C "$flow_home" --no-print-directory \
     DESIGN_CONFIG="$root/flow/config.mk" SNICA_ROOT="$root" \
     WORK_HOME="$work" NUM_CORES="$threads" \
     > "$work/flow.log" 2>&1 || status=$?
