@@ -19,7 +19,7 @@ First review
      - A1's 300 to 400 kOhm output drives the bandpass input directly (about R1/(1 + 2j) at f0). A1 falls to about 27 dB, f0 moves to 120 kHz and the channel gives about 48 dB.
      - Blocks the design
      - An NMOS source follower on each A1 output inside ``first_stage``, with its 1/gm counted in R1.
-     - ``channel`` (``gain_db`` at every corner, rows ``gain`` and ``function_typ``), with A1 loaded by the real bandpass in ``snica``.
+     - ``channel`` (``gain_db`` at every corner, rows ``gain`` and ``function_typ``), with A1 loaded by the real bandpass in ``snica``. The ``model`` bench's A1 run holds the followers with the bandpass pair as their load, and its gain enters the model that row ``model_gain`` holds to the transistors.
    * - 2
      - R2 in rppd carries about half of Cb to substrate. Simulated as one instance, the kit model hides it. Split into sections, Q rises from 2 to 4.5 and the gain by 6.8 dB.
      - Misses the gain row on silicon
@@ -54,7 +54,7 @@ First review
      - Swapped bandpass capacitors move the gain by only 3.5 dB, and a wrong-sign CMFB voids the run rather than failing a row.
      - The fault check fails
      - Plant R2 at R1's value, caught by a row on the model's gain. The start-up bench prints the run's length when the common mode never settles.
-     - The planted faults and the model are not built yet. ``startup`` prints the run's length when it never settles.
+     - The ``faults`` check of ``signoff run`` plants each patch in a copy: ``tests/faults/bandpass_r2.patch`` must fail the project row ``model_gain_range`` (the model's gain fell to 28.3 dB at typ in a scratch run), ``tests/faults/cmfb_sign.patch`` must fail ``startup`` (300 us, the run's length, at typ in a scratch run, with LVS still matching), ``tests/faults/logic_sign.patch`` must fail ``logic_bench``, and in ``signoff/core.toml`` ``tests/faults/crossed_pair_unit.patch`` must fail LVS.
    * - 9
      - The trim path is rppd and cap_cmim while the detector model is fixed, so the match moves from 3 % at the typical corner to about 9 % at the others.
      - Margin
