@@ -27,10 +27,13 @@ The table holds the worst figure of each main row at the three corners (typ, slo
 | Input noise at 200 kHz (nV/rtHz) | at most 40 (stretch 25) | 38.9 | slow | met |
 | Supply rejection, plain runs and 2 samples (dB) | at least 60 | 60.08 | fast, 10 kHz, sample 1 | met |
 | Trim output resistance, 20 samples (kOhm) | 270 to 330 | 334.5 | slow sample 2 | missed, pending |
+| Model gain against the transistors (dB) | +-0.5 | -0.32 | slow | met |
+| Model gain (dB) | 54 to 63 | 55.23 | slow | met |
+| Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus, on the model | met |
 | Logic routing violations | 0 | 0 | slow and fast | met |
 | Logic setup and hold slack, 5 % derate (ns) | at least 0 | 3999, 0.124 | slow and fast | met |
 
-The design is not signed off. The model, the logic's bench, the revised search, the noisy calibration, the linearity sweep and three of the four planted faults are not built yet, and `signoff/pending` lists each of them with every row that is still missed.
+The model rows come from `signoff sim signoff/snica.toml model --corner typ,slow,fast` on commit e1feb58 (the model against the channel with the core extracted and the other blocks as schematics), and the logic rows from `signoff sim signoff/snica.toml logic` on commit 5c38e13. The design is not signed off. `signoff/pending` lists every row that is still missed or not measured, among them the channel runs that stop with `timestep too small`, the spread of the trim output's resistance, and the share of noisy calibrations inside 30 uV at the slow and fast corners (`doc/cal_noise.md`).
 
 ## Getting started
 
@@ -55,11 +58,12 @@ Other targets:
 | `make comparator CORNER=typ` | Comparator offset over 20 mismatch samples |
 | `signoff sim signoff/snica.toml trim --corner typ` | Offset, output resistance and steps of the trim path |
 | `signoff sim signoff/core.toml core --corner typ` | The first stage's gain with the modulator held in one phase |
-| `make model-check` | The model against the transistors at each corner |
-| `make linearity` | The long model sweep of the output nonlinearity, whose results are recorded |
-| `make cal-noise` | The calibration on the model with seeded noise, and the share of parts inside 30 uV |
+| `make model-check CORNER=slow` | The model, with its parameters from the block runs of that corner, against the transistor channel |
+| `make linearity` | The long model sweep of the output against the input up to 300 uV at every corner (`doc/linearity.md`) |
+| `make cal-noise` | The calibration on the model with seeded noise, 1000 parts at each corner, and the share of parts inside 30 uV (`doc/cal_noise.md`) |
 | `signoff sim signoff/snica.toml model` | The model's command bench |
-| `signoff sim signoff/snica.toml logic` | The self-checking logic bench and the reset test |
+| `make logic` | The self-checking logic bench around the model and the reset test, in Icarus |
+| `make logic-cases` | Rewrites the logic bench's case lists in `tests/cases` |
 | `make flow` | The calibration logic through the kit's OpenROAD flow, slow and fast corners with a 5 % derate, into `build/flow` (about 1.5 minutes) |
 | `signoff sim signoff/snica.toml flow` | The same flow as a bench, printing `route_violations`, `setup_slack_ns` and `hold_slack_ns` |
 | `make datasheet` | Rebuilds `doc/datasheet.md` and its plots from the last sign-off run in `build/signoff/snica`, and fails when there is none |
