@@ -18,4 +18,4 @@ on the model in Icarus, not on transistors. You can repeat it with `make lineari
 | slow | 55 | 54.93 | 0.0036 | 300 | met |
 | fast | 67 | 58.75 | 0.0148 | -300 | met |
 
-These figures come from `make linearity` on commit cec8926, on the model with parameters from `signoff sim signoff/snica.toml model --corner CORNER` (plain runs, no mismatch sample), 0 of 3 corners failed or missed.
+These figures come from `make linearity` on commit 00c91bf, on the model with parameters from `signoff sim signoff/snica.toml model --corner CORNER` (plain runs, no mismatch sample), 0 of 3 corners failed or missed.

@@ -96,3 +96,16 @@ The run folder of sample 70001 held `offset_before_uv = 105.507`, `offset_after_
 | slow | 70002 | stopped at 9.71 us |  |  |  |  |  |  |  |
 
 The stop at 9.71 us, just after the supply ramp, is one of the solver stops listed as `channel-stops` in `signoff/pending`.
+
+### Model, linearity, noisy calibration and datasheet
+
+Each command below was run once on a fresh clone of commit 00c91bf on 2026-12-24, with an empty HOME and pinned to two cores, in the order given. The times are by `/usr/bin/time`.
+
+| Command | What it printed | Exit | Time |
+|---|---|---|---|
+| `make model-check CORNER=slow` | `gain_db=55.233, transistor_gain_db=55.555, gain_error_db=-0.32161, nonlinearity_pct=0.11588`, with the rows `model_gain`, `linearity` and `model_gain_range` met | 0 | 111 s wall, 111 s CPU |
+| `make linearity` | typ 0.0023 % at 300 uV (gain 62.05 dB, code 66), slow 0.0036 % at 300 uV (54.93 dB, code 55), fast 0.0148 % at -300 uV (58.75 dB, code 67), and rewrote `doc/linearity.md` with the same figures | 0 | 283 s wall, 284 s CPU |
+| `make cal-noise` | typ 99.8 %, slow 95.0 % and fast 98.1 % of 1000 parts inside 30 uV, worst -31.5, -48.0 and -44.6 uV, every part done in time, one slow part beyond the trim range | 0 | 389 s wall, 720 s CPU |
+| `make datasheet` | `datasheet: build/signoff/snica: no sign-off run found (no report.json); run make signoff first` | 2 | under 1 s |
+
+`make datasheet` fails on a fresh clone by design, because it reads the folder of the last sign-off run and does not start one. It was run again after `.ci/run` in the clone of the last CI run, as recorded with that run.
