@@ -62,7 +62,11 @@ The budget is a ratio to the first cut (commit 1542cb0), measured side by side o
 
 Commits d5773f8 and 154f08d have the same circuit and decks. Both benches sit at or just over the limit of 0.40, and `signoff/pending` keeps this open as `ci-time`. An earlier pair on commit 09d5f50, before the core's dummy switches and `vss` track were drawn, gave 0.39 and 0.34. The channel's saving comes mostly from the logic bridge (`doc/notes/logic_trtol.md`): ngspice tightens `trtol` to 1 for the whole circuit once XSPICE instances are present, and the deck set it back to 7 in these runs. Commit 1a126be left it at 1 for a while, which cost 1.8 times the CPU of a run and did not end the solver stops, so commit b8f2ed0 set it back to 7 (`doc/notes/channel_solver_stops.md`). The pair of commit b8f2ed0 ran while four held-out channel runs loaded the same machine. The psrr run's comes from its shorter ripple run and its trim run, which steps the detector towards zero (`doc/notes/psrr_startup_tail.md`). Half of the channel run's time points fall in the first 10 ns of the four clock edges of each period. A longer step cap between the edges stopped runs, so it was not kept (`doc/notes/channel_solver_stops.md`).
 
-`signoff run signoff/snica.toml` runs 12 channel runs, 27 psrr runs, 63 trim runs, 60 comparator runs and 8 short runs. `.ci/run` on a fresh clone of commit 674f0bc with an empty HOME, with nothing else running on this machine, took 26.2 minutes on 8 cores and 201 CPU minutes in all by `/usr/bin/time` (the build, the tests and both sign-off runs, with the one stopped channel run ending at 635 of its 700 us). Split over 2 cores, that is about 101 minutes, more once the runs do not pack evenly, so a 2-core machine of this speed would need a little over 100 minutes, within the 120 minutes of CI but not under the 100 aimed for. This is an estimate, not a measurement on 2 cores, and it is listed in `signoff/pending`. Each bench's `minutes` is at least three times its longest single run timed here: channel 35 against 671 s, psrr 10 against 160 s, noise 10 against 162 s, startup 10 against 89 s, loops 5 against 59 s, trim and comparator 5 against about 10 s.
+`signoff run signoff/snica.toml` runs 12 channel runs, 27 psrr runs, 63 trim runs, 60 comparator runs and 8 short runs. `.ci/run` on a fresh clone of commit 674f0bc with an empty HOME, with nothing else running on this machine, took 26.2 minutes on 8 cores and 201 CPU minutes in all by `/usr/bin/time` (the build, the tests and both sign-off runs, with the one stopped channel run ending at 635 of its 700 us). Split over 2 cores, that is about 101 minutes, more once the runs do not pack evenly, so a 2-core machine of this speed would need a little over 100 minutes, within the 120 minutes of CI but not under the 100 aimed for. This is an estimate, not a measurement on 2 cores, and it is listed in `signoff/pending`. `.ci/run` on a fresh clone of commit 8ab5628 with an empty HOME, pinned to two cores with `taskset -c 0,1` while other work used the other six, took 100.6 minutes and 200.4 CPU minutes (11967 s user and 54 s system) and ended `SIGNOFF PASS` for `core.toml` and `SIGNOFF OPEN` for `snica.toml`, with the same stopped run. By the times of its run folders, the 12 channel runs took 100.2 of those minutes (567 s at most), the 27 psrr runs 62.2 (181 s at most), the 60 trim runs 18.6, the 60 comparator runs 5.5, and the loops, noise and startup runs 3.7, 4.0 and 5.0. That commit had no model bench, logic bench, flow or planted faults besides the core's.
+
+The benches added since were timed alone on two cores by `/usr/bin/time`: the model bench 81 s at typ and 111 s at slow (`make model-check CORNER=slow`, commit 00c91bf), about 4.5 CPU minutes over three corners, which its bandpass fault runs again; the logic bench about 80 s, which its fault runs again; the flow 108 s; and the start-up bench under the common-mode fault about 100 s a corner. Added to the run of commit 8ab5628, that comes to about 215 CPU minutes on two cores, over the 200 allowed, and `signoff/pending` keeps it as `ci-time`.
+
+Each bench's `minutes` is at least three times its longest run timed alone or in that CI run: channel 60 against 567 s, psrr 10 against 181 s, noise 10 against 136 s, startup 10 against 108 s, loops 5 against 90 s, trim and comparator 5 against 50 and 9 s, model 10 against 111 s, logic 10 against about 80 s, and flow 5 against 87 s.
 
 ## Flow of the calibration logic
 
