@@ -161,8 +161,8 @@ The plan was revised again after the core was drawn and the cooled trim output b
    * - 16
      - CI may land on a 2-core machine. The 201 CPU minutes of a fresh-clone CI run, plus a model bench with a 0.2 ms transistor channel (about 11 CPU minutes over three corners), the bandpass fault that reruns it (11 more), the CMFB fault's start-up runs (4.5) and the flow, logic bench and faults (about 8.5), come to about 236 CPU minutes, 118 minutes on 2 cores with perfect packing. The sparse solver, which carried the stopped run through, costs 1.2 times KLU on the channel.
      - Blocks landing on a 2-core machine
-     - The model's transistor run is to start from the operating point at a fixed code, with no supply ramp and no logic, and last at most 0.12 ms, and the whole CI is to stay within 200 CPU minutes by ``/usr/bin/time``. Not built yet: the model, its bench and its fault, the logic bench, the flow and the CMFB fault are listed in ``signoff/pending`` (``model``, ``snica:spec:model_gain``, ``fault-bandpass-r2``, ``fault-cmfb-sign``, ``snica:spec:logic_bench`` and the flow rows), and the CPU time as ``ci-time``.
-     - The CPU table of the README, with 201 CPU minutes for ``.ci/run`` on a fresh clone of commit 674f0bc on 8 cores and an estimate for 2 cores. The channel deck keeps ``trtol`` at 7 again since commit b8f2ed0, and one typ run of it took 0.377 of the first cut's CPU side by side on one machine. No CI run pinned to 2 cores is recorded in the project.
+     - The model's transistor run starts from the operating point at code 64, with no supply ramp and no logic, and lasts 0.11 ms. The whole CI is to stay within 200 CPU minutes by ``/usr/bin/time``.
+     - ``.ci/run`` pinned to 2 cores on a fresh clone of commit 8ab5628, before the model, logic, flow and three faults were added, took 100.6 minutes and 200.4 CPU minutes. With the new benches timed alone the sum comes to about 215 CPU minutes, so the finding stands, and ``signoff/pending`` lists it as ``ci-time`` (``doc/records.md``, CPU time).
    * - 17
      - The cooled output's 66 dB of rejection is out of reach at 190 kHz and 1.1 MHz. With ``pbf`` and ``pcs`` held ideally to ``vdd``, an untraced path still leaves 62.8 to 66.0 dB at 1.1 MHz, and the supplies of the DAC and the modulator alone give 54 to 55 dB there. Ripple at those frequencies leaves the chopper far from baseband (1.1 MHz lands near 100 kHz, under the low-pass), and the channel rejects 190 kHz by 66 dB or more and 1.1 MHz by over 100 dB.
      - A design-table row that no bias meets, and that blocks nothing at the output
