@@ -186,5 +186,5 @@ The plan was revised again after the core was drawn and the cooled trim output b
    * - 21
      - ``make cal CORNER=slow SEED=7``, a command of the specification, ended with ``SIGNOFF ERROR``, because ``signoff sim`` takes ``--samples 0`` or 2 and more, never 1.
      - A command of the specification does not run
-     - ``make cal`` runs the plain run and the two mismatch samples of the seed (commit 2795454), and prints their trim codes and offsets. The record of every command of the specification, each run once on a fresh clone with its output, is not built yet, and is listed in ``signoff/pending`` as ``command-record``.
-     - The README's table of commands. No run of ``make cal`` since the change is recorded.
+     - ``make cal`` runs the plain run and the two mismatch samples of the seed (commit 2795454), and prints a table of every run's trim code and offsets from its run folders (commit 8ab5628). It still exits nonzero when a run stops, and sample 70002 of seed 7 stops at 9.71 us, so the command is listed in ``signoff/pending`` as ``command-record``.
+     - Every command of the specification run once on a fresh clone of commits f56e8b2, 8ab5628 and 00c91bf, with what each printed (``doc/records.md``, Commands on a fresh clone).
