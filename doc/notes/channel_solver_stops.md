@@ -70,3 +70,7 @@ Two properties of ngspice 45 explain why the run can't recover once that first a
 ## Decision
 
 The channel deck keeps `trtol` at the analog value of 7. `trtol` 1 did not end the stops (CI's slow plain run stops at 65.25 us with it, and five of 24 held-out windows stopped), and it costs 1.8 times the CPU of a run. CI's 12 runs are then the runs of commit 09d5f50, and the slow mismatch sample 2 stops at 635.25 us. That stop, with the attempts above and those of the earlier sections, stays in `signoff/pending`. `make channel-seeds` records the held-out runs at all three corners with the deck as it is (`doc/channel_seeds.md`).
+
+## Stop of the slow plain run under the sub-binary search
+
+With the sub-binary search (commit 0f4456c and later), `.ci/run` on a fresh clone of commit 3e01bed stopped the slow plain run with `timestep too small` at 125.25 us, on the first step after a rising edge of `ckd`, with 434 `vmax` warnings from the resistors just before, as in the other stops. The run finished with the binary search of commit 8ab5628 (55.39 dB). The new search moves the code at other times (trials of 14, 12, 8 and 6 periods at first), so the step sequence of the run changed, and 125.25 us is 15 us into its second trial, after the first 32-code step. The other eleven runs stopped or finished as before: slow sample 2 still stops at 635.25 us. No setting was tried on this run, since the trace above found none that ends such stops without moving them to other runs, and the row `gain` is listed in `signoff/pending` with the figures of the other corners.
