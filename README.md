@@ -16,12 +16,12 @@ The detector signal is modulated to 200 kHz, amplified by a resistively degenera
 
 ## Results
 
-The table holds the worst figure of each main row at the three corners (typ, slow and fast). The channel figures come from `signoff run signoff/snica.toml` on commit f56e8b2 (2026-12-24), simulated with the core extracted from its layout and the other blocks as schematics. The flow's figures come from `signoff sim signoff/snica.toml flow` on commit 1f8ff13. The datasheet (`doc/datasheet.md`) lists every row with its typical and worst figure, its netlist and its plots, and `doc/records.md` keeps the records of earlier runs, CPU time and fresh-clone commands.
+The table holds the worst figure of each main row over the three corners (typ, slow and fast). Every figure comes from `.ci/run` on a fresh clone of commit 70b99cd (2026-12-24, `signoff run signoff/snica.toml`, verdict `SIGNOFF OPEN`). The channel, psrr and noise benches simulate the core extracted from its layout and the other blocks as schematics, the model rows compare the model with that channel, the logic rows come from Icarus on the model, and the flow rows from the routed logic. The datasheet (`doc/datasheet.md`) lists every row with its typical and worst figure, its netlist and its plots, and `doc/records.md` keeps the records of earlier runs, CPU time and fresh-clone commands.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Channel gain at 300 uV (dB) | 54 to 63 | 62.03 (55.39 at slow) | typ | met |
-| Offset after trim, plain runs and 3 samples (uV) | +-30 | -7.8 | fast sample 3 | slow sample 2 stopped, pending |
+| Channel gain at 300 uV (dB) | 54 to 63 | 62.03 at typ, 58.74 at fast | slow not measured | slow plain run stopped, pending |
+| Offset after trim, 3 samples (uV) | +-30 | -7.77 | fast sample 3 | slow sample 2 stopped, pending |
 | Calibration done after enable (us) | at most 600 | 550 | typ | met |
 | Power (uW) | at most 350 at typ | 336 | typ | met |
 | Input noise at 200 kHz (nV/rtHz) | at most 40 (stretch 25) | 38.9 | slow | met |
@@ -31,9 +31,10 @@ The table holds the worst figure of each main row at the three corners (typ, slo
 | Model gain (dB) | 54 to 63 | 55.23 | slow | met |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus, on the model | met |
 | Logic routing violations | 0 | 0 | slow and fast | met |
-| Logic setup and hold slack, 5 % derate (ns) | at least 0 | 3999, 0.124 | slow and fast | met |
+| Logic setup and hold slack, 5 % derate (ns) | at least 0 | 3998, 0.120 | slow and fast | met |
+| Planted faults caught | all | 4 of 4 | `faults` of both configurations | met |
 
-The model rows come from `signoff sim signoff/snica.toml model --corner typ,slow,fast` on commit e1feb58 (the model against the channel with the core extracted and the other blocks as schematics), and the logic rows from `signoff sim signoff/snica.toml logic` on commit 5c38e13. The design is not signed off. `signoff/pending` lists every row that is still missed or not measured, among them the channel runs that stop with `timestep too small`, the spread of the trim output's resistance, and the share of noisy calibrations inside 30 uV at the slow and fast corners (`doc/cal_noise.md`).
+The design is not signed off. `signoff/pending` lists every row that is still missed or not measured, among them the channel runs that stop with `timestep too small` (two of the twelve in this run), the spread of the trim output's resistance, the share of noisy calibrations inside 30 uV at the slow and fast corners (`doc/cal_noise.md`), and the CPU time of CI. That run took 35.7 minutes on 8 cores and 259.9 CPU minutes by `/usr/bin/time`. On 2 cores an earlier commit took 200.4 CPU minutes before the model, logic, flow and three planted faults were added, which add about 15 (`doc/records.md`, CPU time), so CI is over its 200 CPU minutes.
 
 ## Getting started
 

@@ -18,7 +18,7 @@ SNICA is a one-channel chopper readout for antenna-coupled NMOS terahertz detect
 
 The detector signal is modulated to 200 kHz, amplified by a resistively degenerated PMOS first stage and by a multiple-feedback bandpass on each side, demodulated and low-pass filtered. The bandpass is selective, with a low Q (about 2.1), so gain and phase hold while the RC product spreads over corners.
 
-At power-up the calibration logic `snica_cal` searches a 7-bit trim code. The trim DAC drives the second modulator input through a cooled 300 kOhm output, and a StrongARM comparator reads the sign of the output. The detector must be dark during the calibration. The logic runs from `ckm` and holds code 64 from reset. A rising edge of `enable` starts a calibration from code 64, and a falling edge neither stops it nor changes `code` or `done`. Each trial is made with `half` high, so that the kept code rounds. Bits 6 to 4 get 16 periods, bits 3 and 2 get 12, and bits 1 and 0 are decided by a majority of five strobes. `done` rises 108 periods after the start, 550 us after `enable` with its synchroniser.
+At power-up the calibration logic `snica_cal` searches a 7-bit trim code. The trim DAC drives the second modulator input through a cooled 300 kOhm output, and a StrongARM comparator reads the sign of the output. The detector must be dark during the calibration. The logic runs from `ckm` and holds code 64 from reset. A rising edge of `enable` starts a calibration from code 64, and a falling edge neither stops it nor changes `code` or `done`. Each trial is made with `half` high, so that the kept code rounds. The search makes eight trials, each at the present code, and after each it moves the code up or down by 32, 16, 8, 4, 4, 2 and 1 codes, clamped at 0 and 127, while the last trial keeps the code or drops it by one. The steps add up to 67, so a wrong decision of the first four trials within 4 codes of its threshold is undone by the later ones. The first four trials last 14, 12, 8 and 6 periods and take one strobe each. The last four have no such redundancy, so each lasts 19, 19, 17 or 13 periods and is decided by a majority of five strobes. `done` rises 108 periods after the start, 550 us after `enable` with its synchroniser.
 
 ## Ports
 
@@ -61,11 +61,11 @@ The first stage shares one tail between two 3.9 kOhm degeneration halves, so the
 
 ## Results
 
-These figures come from `signoff run signoff/snica.toml` on the sources of commit f56e8b2, finished 2026-12-24 11:18 UTC, verdict OPEN. Typical is the figure at the typical corner (a span where the row holds several runs there), and worst is the figure nearest to its limit or furthest beyond it, at the place given. `signoff` labels every analog row "schematic", and the netlist column says instead what each bench simulated, read from the run's own netlists. A row marked pending is listed in `signoff/pending` with its reason and best figure.
+These figures come from `signoff run signoff/snica.toml` on the sources of commit 70b99cd, finished 2026-12-24 18:01 UTC, verdict OPEN. Typical is the figure at the typical corner (a span where the row holds several runs there), and worst is the figure nearest to its limit or furthest beyond it, at the place given. `signoff` labels every analog row "schematic", and the netlist column says instead what each bench simulated, read from the run's own netlists. A row marked pending is listed in `signoff/pending` with its reason and best figure.
 
 | Row | Limit | Typical | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Channel gain at 300 uV input, core extracted once drawn | 54 to 63 dB | 62.03 | 62.03 | typ | schematic with the extracted core | met |
+| Channel gain at 300 uV input, core extracted once drawn | 54 to 63 dB |  |  |  |  | not measured, pending |
 | Whole channel with logic, typical corner | 54 to 63 dB | 62.03 | 62.03 | typ | schematic with the extracted core | met |
 | Input offset after trim, detector dark behind 300 kOhm | -30 to 30 uV |  |  |  |  | not measured, pending |
 | Input offset before trim, reported | reported |  |  |  |  | not measured (stretch) |
@@ -80,13 +80,14 @@ These figures come from `signoff run signoff/snica.toml` on the sources of commi
 | First-stage common-mode loop phase margin | at least 45 deg | 61.05 | 59.65 | fast | schematic with the extracted core | met |
 | Bias and first-stage common mode settled after the supply ramp | at most 100 us | 0.3740 | 0.3750 | slow | schematic with the extracted core | met |
 | StrongARM comparator offset sigma | at most 5 mV | 1.710 | 1.958 | fast, sigma of 20 samples | schematic | met |
-| Model gain against transistors | -0.5 to 0.5 dB |  |  |  |  | not measured, pending |
-| Output nonlinearity up to 300 uV, on the model | at most 0.5 % |  |  |  |  | not measured (stretch) |
-| Calibration logic bench failures | at most 0 |  |  |  |  | not measured, pending |
-| Unknown outputs after reset | at most 0 |  |  |  |  | not measured, pending |
-| Routing and DRC violations of the logic | at most 0 |  |  |  |  | not measured |
-| Worst setup slack, slow and fast, 5% derate | at least 0 ns |  |  |  |  | not measured |
-| Worst hold slack, slow and fast, 5% derate | at least 0 ns |  |  |  |  | not measured |
+| Model gain against transistors | -0.5 to 0.5 dB | -0.008545 | -0.3216 | slow | schematic with the extracted core | met |
+| Output nonlinearity up to 300 uV, on the model | at most 0.5 % | 0.03165 | 0.1159 | slow | schematic with the extracted core | met (stretch) |
+| Calibration logic bench failures | at most 0 | 0 | 0 | typ | RTL | met |
+| Unknown outputs after reset | at most 0 | 0 | 0 | typ | RTL | met |
+| Routing and DRC violations of the logic | at most 0 | 0 | 0 | typ | routed logic | met |
+| Worst setup slack, slow and fast, 5% derate | at least 0 ns | 3998 | 3998 | typ | routed logic | met |
+| Worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.1196 | 0.1196 | typ | routed logic | met |
+| Channel gain of the model, with its parameters from the corner's block runs | 54 to 63 dB | 62.09 | 62.09 | typ | schematic with the extracted core | met |
 | Channel gain of the mismatch runs, where A1 also amplifies its own offset | 54 to 63 dB |  |  |  |  | not measured, pending |
 | Untrimmed input offset, which the trim range of +-1.28 mV must cover | -1100 to 1100 uV |  |  |  |  | not measured, pending |
 | StrongARM offset sigma against the 2.5 mV that the calibration budget assumes | at most 2.5 mV | 1.710 | 1.958 | fast, sigma of 20 samples | schematic | met |
@@ -96,6 +97,7 @@ These figures come from `signoff run signoff/snica.toml` on the sources of commi
 | Smallest of the 128 trim steps at the trim node | at least 0.9 LSB | 0.9778 to 0.9863 | 0.9688 | slow sample 12 | schematic | met |
 | Largest of the 128 trim steps at the trim node | at most 1.1 LSB | 1.020 to 1.031 | 1.044 | slow sample 5 | schematic | met |
 | Phase margin of the cooled trim output's loop | at least 45 deg | 72.09 | 72.01 | slow | schematic with the extracted core | met |
+| Parts inside 30 uV after a calibration with seeded noise on the model, 40 fixed-seed parts | at least 99 % | 100.0 | 100.0 | typ | RTL | met (stretch) |
 
 ### Channel runs
 
@@ -103,18 +105,18 @@ Each channel run of the same sign-off run, with its calibration result. A run th
 
 | Corner | Sample | Run | Gain (dB) | Settling (us) | Offset before (uV) | Offset after (uV) | Code | Done (us) | Power (uW) | Wall time (min) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ | none | finished | 62.03 | 58.7 | 41 | 1.5 | 66 | 550 | 336 | 9.0 |
-| typ | 1 | finished | 62.09 | 58.8 | 100 | -1.5 | 69 | 550 | 341 | 9.0 |
-| typ | 2 | finished | 62.02 | 58.8 | -208 | -1.7 | 54 | 550 | 336 | 8.3 |
-| typ | 3 | finished | 61.99 | 58.7 | -387 | 0.1 | 45 | 550 | 335 | 9.1 |
-| slow | none | finished | 55.39 | 63.9 | -179 | 5.3 | 55 | 550 | 222 | 9.8 |
-| slow | 1 | finished | 55.47 | 63.9 | -137 | 5.3 | 57 | 550 | 227 | 9.3 |
-| slow | 2 | stopped at 635.25 us (cause unrecorded) |  |  |  |  |  |  |  |  |
-| slow | 3 | finished | 55.29 | 63.8 | -610 | 3.3 | 34 | 550 | 221 | 9.6 |
-| fast | none | finished | 58.74 | 46.4 | 57 | -2.3 | 67 | 550 | 540 | 8.8 |
-| fast | 1 | finished | 58.74 | 46.4 | 91 | -7.3 | 69 | 550 | 547 | 9.4 |
-| fast | 2 | finished | 58.76 | 46.5 | -182 | -4.7 | 55 | 550 | 540 | 8.9 |
-| fast | 3 | finished | 58.72 | 46.5 | -341 | -7.8 | 47 | 550 | 539 | 8.4 |
+| typ | none | finished | 62.03 | 58.7 | 41 | 1.5 | 66 | 550 | 336 | 10.5 |
+| typ | 1 | finished | 62.09 | 58.8 | 100 | -1.5 | 69 | 550 | 341 | 10.2 |
+| typ | 2 | finished | 62.02 | 58.8 | -207 | -1.7 | 54 | 550 | 336 | 10.0 |
+| typ | 3 | finished | 61.99 | 58.7 | -386 | 0.1 | 45 | 550 | 335 | 10.4 |
+| slow | none | stopped at 125.25 us (cause unrecorded) |  |  |  |  |  |  |  |  |
+| slow | 1 | finished | 55.47 | 63.9 | -132 | 5.3 | 57 | 550 | 227 | 10.8 |
+| slow | 2 | stopped at 635.25 us (trouble with node "vref") |  |  |  |  |  |  |  |  |
+| slow | 3 | finished | 55.29 | 63.8 | -605 | 3.4 | 34 | 550 | 221 | 10.4 |
+| fast | none | finished | 58.74 | 46.4 | 57 | -2.3 | 67 | 550 | 540 | 10.3 |
+| fast | 1 | finished | 58.74 | 46.4 | 91 | -7.3 | 69 | 550 | 547 | 10.8 |
+| fast | 2 | finished | 58.76 | 46.5 | -182 | -4.7 | 55 | 550 | 540 | 10.6 |
+| fast | 3 | finished | 58.72 | 46.5 | -341 | -7.8 | 47 | 550 | 539 | 10.4 |
 
 ## Test conditions
 
@@ -162,34 +164,34 @@ The records of earlier runs, the CPU time of the benches and the commands run on
 
 ![Gain over corners](gain_corners.png)
 
-Channel gain at each corner, plain runs and mismatch samples, limits dashed (signoff run signoff/snica.toml, commit f56e8b2, 2026-12-24 11:18 UTC, runs spec/channel/*, schematic with the extracted core).
+Channel gain at each corner, plain runs and mismatch samples, limits dashed (signoff run signoff/snica.toml, commit 70b99cd, 2026-12-24 18:01 UTC, runs spec/channel/*, schematic with the extracted core).
 
 ### Calibration
 
 ![Calibration](calibration.png)
 
-Trim code and differential output from power-up to the end of the calibration, typical corner, plain run (signoff run signoff/snica.toml, commit f56e8b2, 2026-12-24 11:18 UTC, runs spec/channel/typ, schematic with the extracted core).
+Trim code and differential output from power-up to the end of the calibration, typical corner, plain run (signoff run signoff/snica.toml, commit 70b99cd, 2026-12-24 18:01 UTC, runs spec/channel/typ, schematic with the extracted core).
 
 ### Step response
 
 ![Step response](step_response.png)
 
-Differential output after a 300 uV detector step at each corner (signoff run signoff/snica.toml, commit f56e8b2, 2026-12-24 11:18 UTC, runs spec/channel/{typ,slow,fast}, schematic with the extracted core).
+Differential output after a 300 uV detector step at each corner (signoff run signoff/snica.toml, commit 70b99cd, 2026-12-24 18:01 UTC, runs spec/channel/{typ,slow,fast}, schematic with the extracted core).
 
 ### Noise
 
 ![Noise](noise.png)
 
-Input noise at 200 kHz, an estimate from .noise with the choppers held, limit dashed and stretch dotted, beside the trim node's own noise from 10 Hz to 20 kHz (signoff run signoff/snica.toml, commit f56e8b2, 2026-12-24 11:18 UTC, runs spec/noise/*, schematic with the extracted core). The run wrote no spectrum at typ and slow, so only the 1 kHz figure is shown there.
+Input noise at 200 kHz, an estimate from .noise with the choppers held, limit dashed and stretch dotted, beside the trim node's own noise from 10 Hz to 20 kHz (signoff run signoff/snica.toml, commit 70b99cd, 2026-12-24 18:01 UTC, runs spec/noise/*, schematic with the extracted core).
 
 ### Supply rejection
 
 ![Supply rejection](psrr.png)
 
-Input-referred supply rejection, worst line of each run, limit dashed (signoff run signoff/snica.toml, commit f56e8b2, 2026-12-24 11:18 UTC, runs spec/psrr/*, schematic with the extracted core).
+Input-referred supply rejection, worst line of each run, limit dashed (signoff run signoff/snica.toml, commit 70b99cd, 2026-12-24 18:01 UTC, runs spec/psrr/*, schematic with the extracted core).
 
 ### Layout
 
 ![Drawn core](core_layout.png)
 
-The drawn core, redrawn by `make picture` from `make layout` at commit 5b2b251. The last `signoff run signoff/core.toml`, on the sources of commit f56e8b2, gave 49,251 um2 on the drawn layout, drc pass, lvs pass, pex pass, verdict PASS.
+The drawn core, redrawn by `make picture` from `make layout` at commit 5b2b251. The last `signoff run signoff/core.toml`, on the sources of commit 70b99cd, gave 49,251 um2 on the drawn layout, drc pass, lvs pass, pex pass, verdict PASS.

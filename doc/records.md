@@ -66,7 +66,9 @@ Commits d5773f8 and 154f08d have the same circuit and decks. Both benches sit at
 
 The benches added since were timed alone on two cores by `/usr/bin/time`: the model bench 81 s at typ and 111 s at slow (`make model-check CORNER=slow`, commit 00c91bf), about 4.5 CPU minutes over three corners, which its bandpass fault runs again; the logic bench about 80 s, which its fault runs again; the flow 108 s; and the start-up bench under the common-mode fault about 100 s a corner. Added to the run of commit 8ab5628, that comes to about 215 CPU minutes on two cores, over the 200 allowed, and `signoff/pending` keeps it as `ci-time`.
 
-Each bench's `minutes` is at least three times its longest run timed alone or in that CI run: channel 60 against 567 s, psrr 10 against 181 s, noise 10 against 136 s, startup 10 against 108 s, loops 5 against 90 s, trim and comparator 5 against 50 and 9 s, model 10 against 111 s, logic 10 against about 80 s, and flow 5 against 87 s.
+`.ci/run` on a fresh clone of commit 70b99cd with an empty HOME and no other work on this machine (8 cores) took 35.7 minutes and 259.9 CPU minutes (15506 s user and 90 s system), and ended `SIGNOFF PASS` for `core.toml` and `SIGNOFF OPEN` for `snica.toml`, with all four planted faults caught. With every core busy, each run takes more CPU than alone: by the times of its run folders the 12 channel runs took 116.0 minutes (646 s at most), the 27 psrr runs 73.3 (204 s), the 60 trim runs 25.0 (56 s), the 60 comparator runs 6.9, the loops, noise and startup runs 3.8, 6.0 and 5.7 (99, 201 and 115 s at most), the model bench 5.9 (129 s at most), the logic bench 50 s and the flow 164 s. The commit before it, 3e01bed, gave the same runs and took 262.1 CPU minutes, but ended `SIGNOFF FAIL`, because the slow plain channel run stopped and the row `gain` was not yet listed.
+
+Each bench's `minutes` is at least three times its longest run timed alone or in those CI runs: channel 60 against 646 s, psrr 15 against 204 s, noise 15 against 201 s, startup 10 against 115 s, loops 10 against 99 s, trim and comparator 5 against 56 and 10 s, model 10 against 129 s, logic 10 against about 80 s alone, and flow 10 against 164 s. The psrr, noise, loops and flow figures were raised after the run of commit 70b99cd, where they held less than three times its longest runs.
 
 ## Flow of the calibration logic
 
@@ -112,4 +114,4 @@ Each command below was run once on a fresh clone of commit 00c91bf on 2026-12-24
 | `make cal-noise` | typ 99.8 %, slow 95.0 % and fast 98.1 % of 1000 parts inside 30 uV, worst -31.5, -48.0 and -44.6 uV, every part done in time, one slow part beyond the trim range | 0 | 389 s wall, 720 s CPU |
 | `make datasheet` | `datasheet: build/signoff/snica: no sign-off run found (no report.json); run make signoff first` | 2 | under 1 s |
 
-`make datasheet` fails on a fresh clone by design, because it reads the folder of the last sign-off run and does not start one. It was run again after `.ci/run` in the clone of the last CI run, as recorded with that run.
+`make datasheet` fails on a fresh clone by design, because it reads the folder of the last sign-off run and does not start one. It was run again after `.ci/run` in the clone of commit 70b99cd, where it read that sign-off run, drew the five plots and wrote `doc/datasheet.md` in 4.6 s, and exited 0. The committed datasheet and plots are that output.
