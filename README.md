@@ -76,6 +76,8 @@ Other targets:
 | `make schematics` | Regenerates the leaf schematics that are still written by `scripts/schematics` |
 | `make signoff` | The whole sign-off run, as CI runs it |
 
+What each command of the specification printed on a fresh clone, with its commit, is recorded in `doc/records.md` (Commands on a fresh clone): `make sim`, `make cal`, `make psrr`, `make noise`, `make layout`, `make drc`, `make lvs` and `make pex` on commits f56e8b2 and 8ab5628, and `make model-check`, `make linearity`, `make cal-noise` and `make datasheet` on commit 00c91bf and after the CI run of commit 70b99cd.
+
 CI runs `.ci/run`. It installs what it needs, builds the netlists and the logic, runs `make test`, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`.
 
 `make datasheet` does not start a sign-off run, because a whole run takes more than half an hour. It reads the folder that `signoff run signoff/snica.toml` (or `make signoff`) leaves in `build/signoff/snica`, and it stops with a message when that folder holds no finished run. `signoff sim` empties the same folder when it is given no `--out`, so run the datasheet before any such bench.
