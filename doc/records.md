@@ -68,6 +68,8 @@ The benches added since were timed alone on two cores by `/usr/bin/time`: the mo
 
 `.ci/run` on a fresh clone of commit 70b99cd with an empty HOME and no other work on this machine (8 cores) took 35.7 minutes and 259.9 CPU minutes (15506 s user and 90 s system), and ended `SIGNOFF PASS` for `core.toml` and `SIGNOFF OPEN` for `snica.toml`, with all four planted faults caught. With every core busy, each run takes more CPU than alone: by the times of its run folders the 12 channel runs took 116.0 minutes (646 s at most), the 27 psrr runs 73.3 (204 s), the 60 trim runs 25.0 (56 s), the 60 comparator runs 6.9, the loops, noise and startup runs 3.8, 6.0 and 5.7 (99, 201 and 115 s at most), the model bench 5.9 (129 s at most), the logic bench 50 s and the flow 164 s. The commit before it, 3e01bed, gave the same runs and took 262.1 CPU minutes, but ended `SIGNOFF FAIL`, because the slow plain channel run stopped and the row `gain` was not yet listed.
 
+`.ci/run` on a fresh clone of commit be8ad2f, which changed only documents, the pending list and the benches' `minutes` since commit 70b99cd, took 29.5 minutes and 213.8 CPU minutes on 8 cores (12749 s user and 79 s system), gave the same figures in every row and the same two stopped runs, and ended `SIGNOFF PASS` for `core.toml` and `SIGNOFF OPEN` for `snica.toml`. The two 8-core runs differ by 46 CPU minutes for the same work, which is the spread of CPU time under full load on this machine, so only a run pinned to 2 cores can decide the 200-minute budget.
+
 Each bench's `minutes` is at least three times its longest run timed alone or in those CI runs: channel 60 against 646 s, psrr 15 against 204 s, noise 15 against 201 s, startup 10 against 115 s, loops 10 against 99 s, trim and comparator 5 against 56 and 10 s, model 10 against 129 s, logic 10 against about 80 s alone, and flow 10 against 164 s. The psrr, noise, loops and flow figures were raised after the run of commit 70b99cd, where they held less than three times its longest runs.
 
 ## Flow of the calibration logic
