@@ -28,16 +28,20 @@ def bandpass_fit(frequency, response, low, high):
     s, h = _checked(frequency, response, low, high, 5)
 
     # Solve H s^2 = -a H s - b H + c s for real a, b, c
-    rows = np.column_stack([-h * s, -h, s])
     target = h * s * s
-    weight = 1 / np.abs(target)
-    matrix = np.vstack([(rows.real.T * weight).T, (rows.imag.T * weight).T])
-    vector = np.concatenate([target.real * weight, target.imag * weight])
-    (a, b, c), *_ = np.linalg.lstsq(matrix, vector, rcond=None)
+    a, b, c = _solve_real(np.column_stack([-h * s, -h, s]), target, 1 / np.abs(target))
     if a <= 0 or b <= 0:
         raise WaveformError(f"response is not a stable bandpass (a={a:.4g}, b={b:.4g})")
     w0 = math.sqrt(b)
     return w0 / (2 * math.pi), w0 / a, c / a
+
+
+def _solve_real(rows, target, weight):
+    """Weighted least squares for real coefficients of complex equations."""
+    matrix = np.vstack([(rows.real.T * weight).T, (rows.imag.T * weight).T])
+    vector = np.concatenate([target.real * weight, target.imag * weight])
+    solution, *_ = np.linalg.lstsq(matrix, vector, rcond=None)
+    return solution
 
 
 def bandpass_response(frequency, f0, q, h0):
@@ -52,12 +56,9 @@ def lowpass_fit(frequency, response, low, high):
     s, h = _checked(frequency, response, low, high, 5)
 
     # Solve H s^2 = -a H s - b H + d for real a, b, d
-    rows = np.column_stack([-h * s, -h, np.ones_like(s)])
     target = h * s * s
     weight = 1 / np.maximum(np.abs(target), np.abs(h) * abs(s[-1]) ** 2 * 1e-3)
-    matrix = np.vstack([(rows.real.T * weight).T, (rows.imag.T * weight).T])
-    vector = np.concatenate([target.real * weight, target.imag * weight])
-    (a, b, d), *_ = np.linalg.lstsq(matrix, vector, rcond=None)
+    a, b, d = _solve_real(np.column_stack([-h * s, -h, np.ones_like(s)]), target, weight)
     if a <= 0 or b <= 0:
         raise WaveformError(f"response is not a stable low-pass (a={a:.4g}, b={b:.4g})")
     w0 = math.sqrt(b)
