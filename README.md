@@ -34,7 +34,7 @@ The table holds the worst figure of each main row over the three corners (typ, s
 | Logic setup and hold slack, 5 % derate (ns) | at least 0 | 3998, 0.120 | slow and fast | met |
 | Planted faults caught | all | 4 of 4 | `faults` of both configurations | met |
 
-The design is not signed off. `signoff/pending` lists every row that is still missed or not measured, among them the channel runs that stop with `timestep too small` (two of the twelve in this run), the spread of the trim output's resistance, the share of noisy calibrations inside 30 uV at the slow and fast corners (`doc/cal_noise.md`), and the CPU time of CI. That run took 35.7 minutes on 8 cores and 259.9 CPU minutes by `/usr/bin/time`. On 2 cores an earlier commit took 200.4 CPU minutes before the model, logic, flow and three planted faults were added, which add about 15 (`doc/records.md`, CPU time), so CI is over its 200 CPU minutes.
+The design is not signed off. `signoff/pending` lists every row that is still missed or not measured, among them the channel runs that stop with `timestep too small` (two of the twelve in this run), the spread of the trim output's resistance, the share of noisy calibrations inside 30 uV at the slow and fast corners (`doc/cal_noise.md`), and the CPU time of CI. That run took 35.7 minutes on 8 cores and 259.9 CPU minutes by `/usr/bin/time`. On 2 cores an earlier commit took 200.4 CPU minutes before the model, logic, flow and three planted faults were added, which add about 15 (`doc/records.md`, CPU time), so CI is over its 200 CPU minutes. Because machines of this kind differ in speed by about 2.5 times, the bench budget is a ratio to the first cut (commit 1542cb0) measured side by side on this machine: one plain channel run at typ took 0.377 of the first cut's CPU (371.3 against 984.1 s, commit b8f2ed0, `doc/records.md`). The CPU minutes of the CI runs above are sums by `/usr/bin/time` on this machine alone, not ratios.
 
 ## Getting started
 
