@@ -14,46 +14,46 @@ C {opin.sym} -2000 -1880 0 0 {name=p6 lab=ibbpn}
 C {opin.sym} -2000 -1860 0 0 {name=p7 lab=iblpp}
 C {opin.sym} -2000 -1840 0 0 {name=p8 lab=iblpn}
 C {opin.sym} -2000 -1820 0 0 {name=p9 lab=pb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=4u w=8u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=nb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=nb}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {weak inversion for PTAT/R} 40 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=MN2 l=4u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=MN2 l=4u w=8u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 110 0 1 {name=l5 lab=n2}
 C {lab_pin.sym} -20 140 0 0 {name=l6 lab=nb}
 C {lab_pin.sym} 20 170 0 1 {name=l7 lab=rk}
 C {lab_pin.sym} 20 140 0 1 {name=l8 lab=vss}
-T {K = 4 units} 40 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 280 0 0 {name=RK w=1e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {K = 4, twelve units} 40 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 280 0 0 {name=RK w=1e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=3}
 C {lab_pin.sym} 0 250 0 0 {name=l9 lab=rk}
 C {lab_pin.sym} 0 310 0 0 {name=l10 lab=vss}
-T {sets gm, tracks op-amp RC} 20 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=MNC2 l=8u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {three in parallel, sets gm, tracks op-amp RC} 20 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=MNC2 l=8u w=16u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 390 0 1 {name=l11 lab=pb}
 C {lab_pin.sym} -20 420 0 0 {name=l12 lab=nc}
 C {lab_pin.sym} 20 450 0 1 {name=l13 lab=n2}
 C {lab_pin.sym} 20 420 0 1 {name=l14 lab=vss}
 T {cascode of MN2} 40 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 560 0 0 {name=MP1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 560 0 0 {name=MP1 l=4u w=4u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} -20 560 0 0 {name=l16 lab=pb}
 C {lab_pin.sym} 20 590 0 1 {name=l17 lab=p1}
 C {lab_pin.sym} 20 560 0 1 {name=l18 lab=vdd}
-T {1 uA unit} 40 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MPC1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {three 1 uA units} 40 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MPC1 l=1u w=4u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 1 {name=l19 lab=p1}
 C {lab_pin.sym} -20 700 0 0 {name=l20 lab=pc}
 C {lab_pin.sym} 20 730 0 1 {name=l21 lab=nb}
 C {lab_pin.sym} 20 700 0 1 {name=l22 lab=vdd}
 T {cascode of MP1} 40 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 840 0 0 {name=MP2 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 840 0 0 {name=MP2 l=4u w=4u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 810 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} -20 840 0 0 {name=l24 lab=pb}
 C {lab_pin.sym} 20 870 0 1 {name=l25 lab=pb}
 C {lab_pin.sym} 20 840 0 1 {name=l26 lab=vdd}
-T {diode, 1 uA unit} 40 800 0 0 0.2 0.2 {}
+T {diode, three 1 uA units} 40 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 0 0 0 {name=MPB l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 -30 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 320 0 0 0 {name=l28 lab=pb}
