@@ -243,7 +243,7 @@ set tail_dummy {p 10 2 rt rt rt rt}
 set rows [list \
     [concat [list $sink_dummy] $sinks [list $sink_dummy]] \
     [concat \
-        {{n 20 4 ib ib rb0 vss} {n 10 4 pref ib rb1 vss} {n 10 4 nref nref rn0 vss}} \
+        {{n 20 20 vss ibf vss vss} {n 20 4 ib ib rb0 vss} {n 10 4 pref ibf rb1 vss} {n 10 4 nref nref rn0 vss}} \
         {{n 2 4 nv nv vss vss} {n 2 4 nt nt vss vss} {n 2 4 ct nt vss vss} {n 2 4 ct nt vss vss}} \
         {{n 4 4 vdd mid cf1 vss} {n 4 4 cm vref cf2 vss}} \
         [repeat 4 {n 2 4 outp nt vss vss}] {{n 20 1 vdd op outp vss} {n 2 4 gk1 fp vss vss}} \
@@ -258,6 +258,10 @@ set rows [list \
     [concat $modulator [list $pair_dummy] $pair [list $pair_dummy]] \
     [concat \
         [resistor rb0 0.5 77 rb0 vss] [resistor rb1 0.5 154 rb1 vss] [resistor rn0 0.5 129 rn0 vss] \
+        [resistor rbf0 0.5 160 ib bf1] [resistor rbf1 0.5 160 bf1 bf2] [resistor rbf2 0.5 160 bf2 bf3] \
+        [resistor rbf3 0.5 160 bf3 bf4] [resistor rbf4 0.5 160 bf4 bf5] [resistor rbf5 0.5 160 bf5 bf6] \
+        [resistor rbf6 0.5 160 bf6 bf7] [resistor rbf7 0.5 160 bf7 bf8] [resistor rbf8 0.5 160 bf8 bf9] \
+        [resistor rbf9 0.5 160 bf9 ibf] \
         [resistor rra 0.5 385 vdd vref] [resistor rrb 0.5 257 vref nv] [resistor rx 0.5 250 nx nref] \
         [resistor rp0 0.5 100 vdd rp0] [resistor rp1 0.5 100 vdd rp1] [resistor rp2 0.5 100 vdd rp2] \
         [resistor ru0 0.5 80 vdd ru0] [resistor rf1 0.5 100 cf1 ct] [resistor rf2 0.5 100 cf2 ct] \

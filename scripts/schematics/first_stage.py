@@ -28,7 +28,7 @@ s.mos('nmos', 'MB0', *s.place(), 'ib', 'ib', 'rb0', 'vss', '20u', '4u', note='in
 s.res('RB0', *s.place(), 'rb0', 'vss', '0.5e-6', '77e-6', '40k, 0.2 V drop')
 
 # pref, CM reference, sink and folding-level branches
-s.mos('nmos', 'MB1', *s.place(), 'pref', 'ib', 'rb1', 'vss', '10u', '4u', note='half unit, 2.5 uA')
+s.mos('nmos', 'MB1', *s.place(), 'pref', 'ibf', 'rb1', 'vss', '10u', '4u', note='half unit, 2.5 uA, gate filtered')
 s.res('RB1', *s.place(), 'rb1', 'vss', '0.5e-6', '154e-6', '80k, same drop as RB0')
 s.mos('pmos', 'MP0', *s.place(), 'pref', 'pref', 'rp0', 'rp0', '10u', '2u', note='pmos diode, half unit')
 s.res('RP0', *s.place(), 'vdd', 'rp0', '0.5e-6', '100e-6', '52k, 0.13 V drop')
@@ -102,4 +102,11 @@ s.mos('nmos', 'MO1', *s.place(), 'vdd', 'op', 'outp', 'vss', '20u', '1u', note='
 s.mos('nmos', 'MO2', *s.place(), 'vdd', 'on', 'outn', 'vss', '20u', '1u', note='follower, long for low Vt')
 s.mos('nmos', 'MO3', *s.place(), 'outp', 'nt', 'vss', 'vss', '2u', '4u', note='sink 10 uA, no drop for swing', m=4)
 s.mos('nmos', 'MO4', *s.place(), 'outn', 'nt', 'vss', 'vss', '2u', '4u', note='sink 10 uA, no drop for swing', m=4)
+
+# Filter the bias at the mirror gate. Supply ripple on ib near the chopper
+# frequency otherwise moves every current of the stage, and with them its output
+# offset, which the bandpass passes and the demodulator brings to baseband.
+s.column()
+s.chain('RBF', 'ib', 'ibf', 10, '0.5e-6', '160e-6', '0.8 MOhm in all, pole near 40 kHz with MBF', 'bf')
+s.mos('nmos', 'MBF', *s.place(), 'vss', 'ibf', 'vss', 'vss', '20u', '20u', note='gate capacitor, 4.4 pF')
 s.write(OUTPUT)
