@@ -22,6 +22,10 @@ vdl vdl 0 dc {vdd}
 vref vref_source 0 dc {v_ref}
 rref vref_source vref 1k
 
+* Decouple vref as the channel bench does. Without it, slow sample 1 at 190 kHz stopped
+* with "timestep too small" at node vref on a demodulator clock edge of its ripple run.
+cref vref 0 10p
+
 * detector, dark unless a trim run steps it
 vdet det_source vdr pwl(0 0 {t_step} 0 {t_step + 100n} {v_step*step_on})
 rdet det_source det 300k
