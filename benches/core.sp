@@ -21,7 +21,7 @@ ctrim trim 0 1p
 
 * core loaded by the bandpass pair
 xbias vdd 0 vcm ibfs ibbpp ibbpn iblpp iblpn pb bias
-xdut vdd 0 det trim phase_on phase_off phase_off phase_on ibfs a1p a1n cm cm core
+xdut vdd 0 det trim phase_on phase_off phase_off phase_on ibfs a1p a1n core
 cw_a1p a1p 0 20f
 cw_a1n a1n 0 20f
 xbandpass_p vdd 0 a1p bpp vcm ibbpp bandpass

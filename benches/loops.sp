@@ -7,16 +7,14 @@ SNICA loops bench
 vsupply vdd 0 {vdd}
 xbias vdd 0 vcm ibfs ibbpp ibbpn iblpp iblpn pb bias
 
-* Core with a probe in its common-mode loop, chopper held in phase 1
-vphase_on phase_on 0 dc {vdd}
-vphase_off phase_off 0 dc 0
+* First stage with a probe in its common-mode loop
 vdet det_source 0 dc 0.2
-rdet det_source fs_det 300k
-cdet fs_det 0 1p
+rdet det_source fs_inp 300k
+cdet fs_inp 0 1p
 vtrim trim_source 0 dc 0.2
-rtrim trim_source fs_trim 300k
-ctrim fs_trim 0 1p
-xfs vdd 0 fs_det fs_trim phase_on phase_off phase_off phase_on ibfs fs_outp fs_outn cmfb_amp cmfb_net core
+rtrim trim_source fs_inn 300k
+ctrim fs_inn 0 1p
+xfs vdd 0 fs_inp fs_inn fs_outp fs_outn ibfs cmfb_amp cmfb_net first_stage
 vprobe_cmfb cmfb_net cmfb_amp dc 0 ac 0
 iprobe_cmfb 0 cmfb_net dc 0 ac 0
 
@@ -30,12 +28,12 @@ vref_trim vref_source 0 dc 0.5
 rref vref_source vref_trim 1k
 xtie_low tie_low vdd 0 sg13g2_tielo
 xtie_high tie_high vdd 0 sg13g2_tiehi
-xtrim_load vdd 0 det_trim trim_node vdd 0 0 vdd ibfs_trim a1p_trim a1n_trim cm_trim cm_trim core
+xtrim_load vdd 0 det_trim trim_node vdd 0 0 vdd ibfs_trim a1p_trim a1n_trim core
 vdet_trim det_trim_source vdr_trim dc 0
 rdet_trim det_trim_source det_trim 300k
 cdet_trim det_trim 0 1p
 
-* Bandpass inputs as the core's load
+* Bandpass inputs as the first stage's load
 xfs_r1p fs_outp fs_xp 0 rppd w=0.5e-6 l=96e-6 m=1 b=0
 xfs_cap fs_xp vcm cap_cmim w=55.3e-6 l=55.3e-6 m=1
 xfs_cbp fs_xp vcm cap_cmim w=45.1e-6 l=45.1e-6 m=1
@@ -111,7 +109,7 @@ wrdata lpf_i.txt v(lpf_amp) v(lpf_net) i(vprobe_lpf)
 alter @iprobe_lpf[acmag] = 0
 alter @iprobe_lpb[acmag] = 0
 
-* Measure the core's common-mode loop
+* Measure the first stage's common-mode loop
 alter @vprobe_cmfb[acmag] = 1
 ac dec 40 100 1g
 wrdata cmfb_v.txt v(cmfb_amp) v(cmfb_net) i(vprobe_cmfb)

@@ -21,7 +21,7 @@ xtrim1 vdd 0 vref pb1 vdr1 dac1 dref1 trim1 trim_out1 trim_out1 trim_output
 vdet1 det_source1 vdr1 dc 0 ac 1
 rdet1 det_source1 det1 300k noisy=0
 cdet1 det1 0 1p
-xcore1 vdd 0 det1 trim1 phase_on phase_off phase_off phase_on ibfs1 a1p1 a1n1 cm1 cm1 core
+xcore1 vdd 0 det1 trim1 phase_on phase_off phase_off phase_on ibfs1 a1p1 a1n1 core
 xbp1 vdd 0 a1p1 bpp1 vcm1 ibbpp1 bandpass
 xbn1 vdd 0 a1n1 bpn1 vcm1 ibbpn1 bandpass
 
@@ -33,7 +33,7 @@ rdet2 det_source2 det2 300k noisy=0
 cdet2 det2 0 1p
 rtrim2 vdr2 trim2 300k noisy=0
 ctrim2 trim2 0 1p
-xcore2 vdd 0 det2 trim2 phase_on phase_off phase_off phase_on ibfs2 a1p2 a1n2 cm2 cm2 core
+xcore2 vdd 0 det2 trim2 phase_on phase_off phase_off phase_on ibfs2 a1p2 a1n2 core
 xbp2 vdd 0 a1p2 bpp2 vcm2 ibbpp2 bandpass
 xbn2 vdd 0 a1n2 bpn2 vcm2 ibbpn2 bandpass
 
@@ -44,7 +44,7 @@ xtrim3 vdd 0 vref pb3 vdr3 dac3 dref3 trim3 trim_out3 trim_out3 trim_output
 vdet3 det_source3 vdr3 dc 0 ac 1
 rdet3 det_source3 det3 300k
 cdet3 det3 0 1p
-xcore3 vdd 0 det3 trim3 phase_on phase_off phase_off phase_on ibfs3 a1p3 a1n3 cm3 cm3 core
+xcore3 vdd 0 det3 trim3 phase_on phase_off phase_off phase_on ibfs3 a1p3 a1n3 core
 xbp3 vdd 0 a1p3 bpp3 vcm3 ibbpp3 bandpass
 xbn3 vdd 0 a1n3 bpn3 vcm3 ibbpn3 bandpass
 

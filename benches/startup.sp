@@ -27,7 +27,7 @@ vtrim trimsrc 0 0.2
 rtrim trimsrc trim 300k
 ctrim trim vss 1p
 
-xcore vdd vss det trim p1 p1b p2 p2b ibfs outp outn cm cm core
+xcore vdd vss det trim p1 p1b p2 p2b ibfs outp outn core
 
 * bandpass input on each output
 xr1p outp xp vss rppd w=0.5e-6 l=102e-6 m=1 b=0

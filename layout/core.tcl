@@ -435,30 +435,13 @@ foreach row $rows start $starts base $bases {
     incr r
 }
 
-# Find the cut in the common-mode track, just left of the load gates
-# The loop leaves the core as cmo and cmi through a gap in the one track
-# that the whole net had, so the net keeps its wiring and its capacitance.
-set cut_channel ""
-foreach channel $net_channels(cm) {
-    set gates [lsort -real [lmap x $spans($channel,cm) { expr {$x > $riser(cm) ? $x : [continue]} }]]
-    if {[llength $gates] > 1} {
-        set cut_channel $channel
-        set cut_x [expr {[lindex $gates 0] - 1.0}]
-    }
-}
-
 # Draw tracks
 foreach key [array names track_row] {
     lassign [split $key ,] channel net
     lassign $track_row($key) - low high
     set ty [track_y $channel $net]
     set half [expr {[track_width $net] / 2.0}]
-    if {$key eq "$cut_channel,cm"} {
-        rect metal3 $low [expr {$ty - $half}] [expr {$cut_x - 0.15}] [expr {$ty + $half}]
-        rect metal3 [expr {$cut_x + 0.15}] [expr {$ty - $half}] $high [expr {$ty + $half}]
-    } else {
-        rect metal3 $low [expr {$ty - $half}] $high [expr {$ty + $half}]
-    }
+    rect metal3 $low [expr {$ty - $half}] $high [expr {$ty + $half}]
 }
 
 # Draw risers with a via on every track of their net
@@ -480,14 +463,6 @@ foreach net {vdd vss det trim p1 p1b p2 p2b ib outp outn} {
     lassign $track_row($channel,$net) - low high
     set ty [track_y $channel $net]
     box [grid $low]um [grid [expr {$ty - 0.1}]]um [grid [expr {$low + 0.2}]]um [grid [expr {$ty + 0.1}]]um
-    label $net c metal3
-    port make [incr index]
-}
-
-# Label the two sides of the common-mode cut
-set ty [track_y $cut_channel cm]
-foreach net {cmo cmi} x [list [expr {$cut_x - 0.35}] [expr {$cut_x + 0.15}]] {
-    box [grid $x]um [grid [expr {$ty - 0.1}]]um [grid [expr {$x + 0.2}]]um [grid [expr {$ty + 0.1}]]um
     label $net c metal3
     port make [incr index]
 }

@@ -12,7 +12,7 @@ vx vx 0 dc 0 ac 1
 vdr_a1 vdr_a1 0 dc 0.197
 bdet det_a1 0 v = v(vdr_a1) + 0.5 * v(vx)
 btrim trim_a1 0 v = v(vdr_a1) - 0.5 * v(vx)
-xcore vdd 0 det_a1 trim_a1 phase_on phase_off phase_off phase_on ibfs a1p a1n cm cm core
+xcore vdd 0 det_a1 trim_a1 phase_on phase_off phase_off phase_on ibfs a1p a1n core
 xbp_a1p vdd 0 a1p bp_a1p vcm ibbpp bandpass
 xbp_a1n vdd 0 a1n bp_a1n vcm ibbpn bandpass
 cw_a1p a1p 0 20f

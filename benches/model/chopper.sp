@@ -18,7 +18,7 @@ rckm ckm_source ckm 1k
 xclock vdd 0 ckm m1 m1b m2 m2b clkgen
 
 * Modulator and first stage, loaded by the bandpass pair
-xcore vdd 0 det trim m1 m1b m2 m2b ibfs a1p a1n cm cm core
+xcore vdd 0 det trim m1 m1b m2 m2b ibfs a1p a1n core
 xbpp vdd 0 a1p bpp vcm ibbpp bandpass
 xbpn vdd 0 a1n bpn vcm ibbpn bandpass
 cw_a1p a1p 0 20f

@@ -12,7 +12,7 @@ xdac vdd vss vref c0 c1 c2 c3 c4 c5 c6 half dac dref vdr trimdac
 xtrim vdd vss vref pb vdr dac dref trim trim_out trim_out trim_output
 
 * modulator and first stage
-xcore vdd vss det trim m1 m1b m2 m2b ibfs a1p a1n a1_cm a1_cm core
+xcore vdd vss det trim m1 m1b m2 m2b ibfs a1p a1n core
 
 * selective amplifier
 xbandpass_p vdd vss a1p bpp vcm ibbpp bandpass
