@@ -74,3 +74,34 @@ The channel deck keeps `trtol` at the analog value of 7. `trtol` 1 did not end t
 ## Stop of the slow plain run under the sub-binary search
 
 With the sub-binary search (commit 0f4456c and later), `.ci/run` on a fresh clone of commit 3e01bed stopped the slow plain run with `timestep too small` at 125.25 us, on the first step after a rising edge of `ckd`, with 434 `vmax` warnings from the resistors just before, as in the other stops. The run finished with the binary search of commit 8ab5628 (55.39 dB). The new search moves the code at other times (trials of 14, 12, 8 and 6 periods at first), so the step sequence of the run changed, and 125.25 us is 15 us into its second trial, after the first 32-code step. The other eleven runs stopped or finished as before: slow sample 2 still stops at 635.25 us. No setting was tried on this run, since the trace above found none that ends such stops without moving them to other runs, and the row `gain` is listed in `signoff/pending` with the figures of the other corners.
+
+## Second split core
+
+The split was drawn again at commit ffde413, this time so that the joined net is the one-track net of commit 46e03b6. The common-mode net keeps its route, and a gap of 0.3 um in its Metal3 track, 1 um left of the first load gate, separates `cmo` (the CMFB pair's drain and the diode) from `cmi` (the gates of the four load units). Every parent joins the two pins by giving them one net name, so no source, resistor or new node enters the deck. After the join, the extracted netlist is the netlist of commit 46e03b6 device for device and node for node. Only the capacitance of that net differs, by 13.7 aF less to `vss`, 1.6 aF less to `xa1_on` and 2.0 aF less to `xa1_ru1`, on 91 fF of wiring, and by a coupling of 47 aF across the gap, which the join shorts out. LVS and DRC of the core passed (`make lvs`, `make drc`).
+
+The channel was run on that commit with CI's draw (`signoff sim signoff/snica.toml channel --corner typ --samples 3 -j 1` and `--corner slow --samples 2 -j 1`, extracted core). Five of the seven runs stopped with `timestep too small`, against two of the same seven in `.ci/run` of commit be8ad2f:
+
+| Run | Split core, commit ffde413 | One-track core, commit be8ad2f |
+|---|---|---|
+| typ plain | stops at 13.21 us, node `vref` | 62.03 dB |
+| typ sample 1 | stops at 165.25 us, node `vref` | 62.09 dB |
+| typ sample 2 | 62.02 dB, -1.73 uV after trim | 62.02 dB, -1.73 uV |
+| typ sample 3 | stops at 65.25 us, cause unrecorded | 61.99 dB |
+| slow plain | stops at 9.69 us, cause unrecorded | stops at 125.25 us |
+| slow sample 1 | 55.47 dB, 5.31 uV after trim | 55.47 dB, 5.31 uV |
+| slow sample 2 | stops at 635.25 us, cause unrecorded | stops at 635.25 us, node `vref` |
+
+The fast runs and slow sample 3 were not run. The runs that finished agree with CI within 0.02 uV. These runs were made with `modulator` also left out of the library's cells, which no channel deck uses.
+
+Standalone copies of the typ plain run (`ngspice -b run.sp` with the start-up file that `signoff` wrote) separated the causes:
+
+| Copy | Result |
+|---|---|
+| as run, split core | stops at 13.21 us after 14 s of CPU |
+| split core with the capacitors of commit 46e03b6 (`cm` renamed `cmo`), pins joined as before | finishes with the figures of CI to every printed digit (62.0317 dB, 41.2943 uV before and 1.53605 uV after trim, code 66), in 562 s of CPU |
+| split core without the 47 aF across the gap | stops at 13.21 us |
+| CI's run folder of commit be8ad2f | passes 13.21 us |
+
+So the pins and their join leave the solver's circuit as it was, and the 17 aF that the gap takes from the net moves the stops. Other gaps were drawn and extracted to look for one that keeps the net's capacitance (0.21 and 0.3 um wide, 1 to 40 um left of the first load gate). Each took 4 to 14 aF from `vss` and changed the coupling to other nets by up to 43 aF, so no drawn cut leaves the extraction unchanged.
+
+The split core was withdrawn again (commit d398ad7), because its channel runs stop where those of the one-track core finish. The stops are the ones traced above, which depend on the exact path of the solution, and a change of 17 aF on one net of the core moved them. Splitting the core will only keep the channel's coverage once those stops are removed, not by a better cut.
