@@ -79,7 +79,7 @@ With the sub-binary search (commit 0f4456c and later), `.ci/run` on a fresh clon
 
 The split was drawn again at commit ffde413, this time so that the joined net is the one-track net of commit 46e03b6. The common-mode net keeps its route, and a gap of 0.3 um in its Metal3 track, 1 um left of the first load gate, separates `cmo` (the CMFB pair's drain and the diode) from `cmi` (the gates of the four load units). Every parent joins the two pins by giving them one net name, so no source, resistor or new node enters the deck. After the join, the extracted netlist is the netlist of commit 46e03b6 device for device and node for node. Only the capacitance of that net differs, by 13.7 aF less to `vss`, 1.6 aF less to `xa1_on` and 2.0 aF less to `xa1_ru1`, on 91 fF of wiring, and by a coupling of 47 aF across the gap, which the join shorts out. LVS and DRC of the core passed (`make lvs`, `make drc`).
 
-The channel was run on that commit with CI's draw (`signoff sim signoff/snica.toml channel --corner typ --samples 3 -j 1` and `--corner slow --samples 2 -j 1`, extracted core). Five of the seven runs stopped with `timestep too small`, against two of the same seven in `.ci/run` of commit be8ad2f:
+The channel was run on that commit with CI's draw (`signoff sim signoff/snica.toml channel --corner typ --samples 3 -j 1`, `--corner slow --samples 2 -j 1` and `--corner fast --samples 3 -j 2`, extracted core). Five of the eleven runs stopped with `timestep too small`, against two of the same eleven in `.ci/run` of commit be8ad2f:
 
 | Run | Split core, commit ffde413 | One-track core, commit be8ad2f |
 |---|---|---|
@@ -90,8 +90,9 @@ The channel was run on that commit with CI's draw (`signoff sim signoff/snica.to
 | slow plain | stops at 9.69 us, cause unrecorded | stops at 125.25 us |
 | slow sample 1 | 55.47 dB, 5.31 uV after trim | 55.47 dB, 5.31 uV |
 | slow sample 2 | stops at 635.25 us, cause unrecorded | stops at 635.25 us, node `vref` |
+| fast plain and samples 1 to 3 | 58.72 to 58.76 dB, -7.77 to -2.32 uV after trim | the same figures |
 
-The fast runs and slow sample 3 were not run. The runs that finished agree with CI within 0.02 uV. These runs were made with `modulator` also left out of the library's cells, which no channel deck uses.
+Slow sample 3 was not run. The runs that finished agree with CI within 0.02 uV. These runs were made with `modulator` also left out of the library's cells, which no channel deck uses.
 
 Standalone copies of the typ plain run (`ngspice -b run.sp` with the start-up file that `signoff` wrote) separated the causes:
 
