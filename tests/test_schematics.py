@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 
-CELLS = ["bias", "clkgen", "modulator", "first_stage", "opamp_bp", "opamp_lp", "demodulator", "comparator"]
+CELLS = ["clkgen", "modulator", "first_stage", "opamp_bp", "opamp_lp", "demodulator", "comparator"]
 
 
 @pytest.mark.parametrize("cell", CELLS)

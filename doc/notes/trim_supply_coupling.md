@@ -72,3 +72,24 @@ No change inside `trim_output` was found that raises the 10 kHz line.
 | Sinks from `pcn` at the cascode sources taking half or 70 % of the pair's current | 63.8 to 64.2 dB at 10 kHz, but offsets of -1.2 to -1.6 mV and 200 to 206 kOhm |
 
 A larger filter on `pbf` works, but it needs a corner below about 4 kHz at fast, a time constant near 40 us, so the tail would still be settling when the channel bench starts calibration 20 us after the supply ramp. The tail gates also draw 0.30, 0.11 and 1.0 nA through RPB at typ, slow and fast, and a larger resistor turns that into an error on the tail current. The mirror can't be given more drain voltage, because the output must equal the trim node at DC and so sits near `vdr`. The coupling therefore has to be removed where it starts, in the supply sensitivity of the reference that drives `pb`, or by a supply-independent bias for the cooled output.
+
+## Supply-independent reference
+
+The bias reference was cascoded so that `pb` follows `vdd` within 1.1 to 1.4 mV per volt (see the note on the supply sensitivity of the bias reference). Nothing inside `trim_output` was changed. The scratch decks above were run again on the schematic netlists of commit 684523f, built as before but with `bias` moved onto the cell's AC supply `vdt`, next to the cell. The same decks with the reference of commit 46e03b6 swapped in gave 63.2, 61.4 and 60.0 dB at 10 kHz, as in the first table. The mismatch runs used the `_mismatch` libraries with `.option seed=1`, `2` and `3`.
+
+| Figure | Requirement | typ | slow | fast |
+|---|---|---|---|---|
+| Supply rejection at 10 kHz (dB) | at least 66 | 83.7 (83.6) | 80.8 (80.6) | 81.5 (81.3) |
+| Supply rejection at 190 kHz (dB) | reported | 50.6 (50.5) | 49.7 (49.6) | 49.9 (49.7) |
+| Supply rejection at 1.1 MHz (dB) | reported | 49.7 (49.7) | 50.1 (49.8) | 49.3 (49.2) |
+
+The 10 kHz line now holds its row with about 14 dB to spare. The lines at 190 kHz and 1.1 MHz barely move, because the bias filter already removed most of `pb`'s ripple there and the paths left are the ones traced above.
+
+The channel's psrr bench at 10 kHz gave the following, from `signoff sim signoff/snica.toml psrr --corner CORNER --samples 0 --at fripple=10e3 -j 1` with the core from its extracted layout and every other cell from its schematic. The "before" figure at fast comes from a copy of the fast run folder of commit 00d4574 with the reference of commit 46e03b6 swapped into its netlist, run with ngspice and `python3 -m snica.psrr_post`. Commit 00d4574, whose reference ran one unit per branch, gave 78.73 dB at fast.
+
+| Run | typ (dB) | slow (dB) | fast (dB) |
+|---|---|---|---|
+| Reference of commit 46e03b6 | 63.81 (commit d5773f8) | not run | 60.11 |
+| Cascoded reference, commit 684523f | 82.26 | 77.53 | 80.08 |
+
+The noise and loop benches moved little (`signoff sim signoff/snica.toml noise --corner typ` and `--corner slow`, and `loops --corner typ`, commit 684523f, core extracted). The input noise is 38.63 nV/rtHz at typ and 39.06 at slow, and a copy of the typ run with the old reference gives 38.32. The extra 0.3 nV/rtHz comes from the trim path, since the amplifier's figure stays at 25.77. The trim loop's phase margin is 72.1 degrees at typ, as before.
