@@ -2,7 +2,7 @@
 
 ## Cause
 
-The first beta multiplier had no cascodes. MP1's drain sat at `nb` and MN2's drain at `pb`, so both saw the whole supply step. MN2 runs in weak inversion, where the drain voltage moves its threshold enough to change the reference current by several per cent per volt. `pb` then moved 27 to 34 mV per volt against `vdd`, and every output current followed the supply.
+The first beta multiplier had no cascodes. MP1's drain sat at `nb` and MN2's drain at `pb`, so both saw the whole supply step. MN2 runs in weak inversion, where its drain voltage moves its threshold, and the loop turns that into a change of the reference current. `pb` then moved 26 to 34 mV per volt against `vdd`, and every output current followed the supply.
 
 ## Fix
 
@@ -14,19 +14,19 @@ MP1 and MN2 are now cascoded, and the diodes MN1 and MP2 stay plain, so every dr
 | vdd - pb per volt, 10 kHz (mV/V), typ, slow, fast | 27.4, 31.3, 26.3 | 1.07, 1.19, 1.11 |
 | Supply current of the bias bench (uA), typ, slow, fast | 31.2, 23.6, 44.4 | 29.0, 22.3, 42.1 |
 
-The figures come from `signoff sim signoff/snica.toml bias --corner typ,slow,fast -j 2` on the schematic. The "after" column was run at commit 684523f, and the "before" column with the same deck on the reference of commit 46e03b6. The bench's current includes the 19 uA that the outputs deliver to their diodes and the `vcm` divider, so the reference itself draws 2.2 uA less at typ than before. With 10 mismatch samples (`--samples 10`, same commit) the worst sensitivity is 1.13, 1.21 and 1.34 mV/V at typ, slow and fast. At the crossings (`signoff sim crossings/crossings.toml bias --corner fast_hot_low,slow_fast_passives,fast_slow_passives -j 1`, same commit) it is 1.41, 1.31 and 1.16 mV/V.
+The figures come from `signoff sim signoff/snica.toml bias --corner typ,slow,fast -j 2` on the schematic. The "after" column was run at commit 684523f, and the "before" column with the same deck on the reference of commit 46e03b6. The bench's current includes the 19 uA that the outputs deliver to their diodes and the `vcm` divider, so the bias draws 2.2 uA less at typ than before, of which about 0.1 uA is the slightly lower output current. With 10 mismatch samples (`--samples 10`, same commit) the worst sensitivity is 1.13, 1.21 and 1.34 mV/V at typ, slow and fast. At the crossings (`signoff sim crossings/crossings.toml bias --corner fast_hot_low,slow_fast_passives,fast_slow_passives -j 1`, same commit) it is 1.41, 1.31 and 1.16 mV/V.
 
 The output currents move by less than 2 % from before. In a scratch deck of the bias bench with a 0 V source in series with each diode, `ibfs` gave 4.79, 3.68 and 7.08 uA at typ, slow and fast, against 4.82, 3.62 and 6.98 uA before.
 
 ## What did not work
 
-A cascode in weak inversion passes a good part of the supply step to its source. At fast and 85 C, a 16 um by 8 um NMOS at 1.4 uA with its gate held moved its source by 17 mV per volt of drain. In the loop, cascodes of 8 um by 4 um, 16 um by 8 um and 16 um by 16 um left MN2's drain moving by 21 to 25, 17 to 21 and 14 to 17 mV per volt at typ and fast, so a longer cascode buys little. Lengthening MN1 and MN2 from 2 um to 4 um lowered the sensitivity at typ from 1.82 to 1.44 mV/V, before the start-up fix below, and 8 um gained little more. These figures come from scratch decks of the bias bench.
+A cascode in weak inversion passes a good part of the supply step to its source. At fast and 85 C, a 16 um by 8 um NMOS at 1.4 uA with its gate held moved its source by 17 mV per volt of drain. In the loop, cascodes of 8 um by 4 um, 16 um by 8 um and 16 um by 16 um left MN2's drain moving by 21 to 25, 17 to 21 and 14 to 17 mV per volt at typ and fast, so a longer cascode buys little. Lengthening MN1 and MN2 from 2 um to 4 um lowered the sensitivity at typ from 1.82 to 1.44 mV/V, before the start-up fix below, and 8 um gained only about 0.2 mV/V more at typ and less at fast. These figures come from scratch decks of the bias bench.
 
 A low-voltage cascode on the NMOS side can't be built here. MN1's gate sits at only 0.15 to 0.25 V in weak inversion, which leaves no room for a cascode below it at fast.
 
 ## Start-up leakage at 85 C
 
-With ideal cascode gates the sensitivity at fast was still 1.43 mV/V, and it fell to 0.03 mV/V without the start-up devices. The pull-down MS3 (1 um by 1 um) leaked from `pb` with its gate at 7 mV, and its leakage follows `pb`'s voltage to ground, which moves with the supply. MS3 is now 0.5 um by 10 um, which brings that share down to about 0.2 mV/V.
+With ideal cascodes in a scratch deck the sensitivity at fast was still 1.43 mV/V, and it fell to 0.03 mV/V without the start-up devices. The pull-down MS3 (1 um by 1 um) leaked from `pb` with its gate at 7 mV, and its leakage follows `pb`'s voltage to ground, which moves with the supply. MS3 is now 0.5 um by 10 um, which brings that share down to about 0.2 mV/V.
 
 You start the loop from zero current with MS3 as before. The `startup` bench settles in 0.82, 3.81 and 0.82 us at typ, slow and fast (`signoff sim signoff/snica.toml startup --corner typ,slow,fast -j 1`, commit 684523f, core extracted and the other cells from their schematics), well before calibration starts 20 us after the ramp. In scratch transient runs that began with every node of the bias in its zero-current state and the supply already up, the reference reached its final current within 5 us at typ, slow, fast and `fast_hot_low`.
 

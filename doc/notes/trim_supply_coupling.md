@@ -75,7 +75,7 @@ A larger filter on `pbf` works, but it needs a corner below about 4 kHz at fast,
 
 ## Supply-independent reference
 
-The bias reference was cascoded so that `pb` follows `vdd` within 1.1 to 1.4 mV per volt (see the note on the supply sensitivity of the bias reference). Nothing inside `trim_output` was changed. The scratch decks above were run again on the schematic netlists of commit 684523f, built as before but with `bias` moved onto the cell's AC supply `vdt`, next to the cell. The same decks with the reference of commit 46e03b6 swapped in gave 63.2, 61.4 and 60.0 dB at 10 kHz, as in the first table. The mismatch runs used the `_mismatch` libraries with `.option seed=1`, `2` and `3`.
+The bias reference was cascoded so that `pb` follows `vdd` within 1.1 to 1.4 mV per volt (see the note on the supply sensitivity of the bias reference). Nothing inside `trim_output` was changed. The scratch decks above were built again from the trim bench on the schematic netlists of commit 684523f, with `bias` and the cell on one AC supply and the DAC and modulator on a clean one. Each entry gives the plain run, then the worst of the three mismatch samples in parentheses. The same decks with the reference of commit 46e03b6 swapped in gave 63.2, 61.4 and 60.0 dB at 10 kHz, as in the first table. The mismatch runs used the `_mismatch` libraries with `.option seed=1`, `2` and `3`.
 
 | Figure | Requirement | typ | slow | fast |
 |---|---|---|---|---|
@@ -83,7 +83,7 @@ The bias reference was cascoded so that `pb` follows `vdd` within 1.1 to 1.4 mV 
 | Supply rejection at 190 kHz (dB) | reported | 50.6 (50.5) | 49.7 (49.6) | 49.9 (49.7) |
 | Supply rejection at 1.1 MHz (dB) | reported | 49.7 (49.7) | 50.1 (49.8) | 49.3 (49.2) |
 
-The 10 kHz line now holds its row with about 14 dB to spare. The lines at 190 kHz and 1.1 MHz barely move, because the bias filter already removed most of `pb`'s ripple there and the paths left are the ones traced above.
+The 10 kHz line now holds its row with about 14 dB to spare. The lines at 190 kHz and 1.1 MHz move by about 1 dB. At those frequencies `pb` still follows the supply poorly, by 8.2 and 23.9 mV per volt at typ in a copy of the `bias` bench's run at commit 684523f with its AC line moved, because the capacitance of the node to ground works against the 1/gm of the PMOS diode. Those lines were not traced further, as the design table only reports them.
 
 The channel's psrr bench at 10 kHz gave the following, from `signoff sim signoff/snica.toml psrr --corner CORNER --samples 0 --at fripple=10e3 -j 1` with the core from its extracted layout and every other cell from its schematic. The "before" figure at fast comes from a copy of the fast run folder of commit 00d4574 with the reference of commit 46e03b6 swapped into its netlist, run with ngspice and `python3 -m snica.psrr_post`. Commit 00d4574, whose reference ran one unit per branch, gave 78.73 dB at fast.
 
