@@ -91,6 +91,6 @@ The channel's psrr bench at 10 kHz gave the following, from `signoff sim signoff
 |---|---|---|---|
 | Reference of commit 46e03b6 | 63.81 (commit d5773f8) | not run | 60.11 |
 | Cascoded reference, commit 684523f | 82.26 | 77.53 | 80.08 |
-| Same, two mismatch samples (`--samples 2`) | not run | 77.46 to 77.55 | 79.95 to 80.05 |
+| Same, two mismatch samples (`--samples 2`) | 81.93 to 82.33 | 77.46 to 77.55 | 79.95 to 80.05 |
 
 The noise and loop benches moved little (`signoff sim signoff/snica.toml noise --corner typ` and `--corner slow`, and `loops --corner typ`, commit 684523f, core extracted). The input noise is 38.63 nV/rtHz at typ and 39.06 at slow, and a copy of the typ run with the old reference gives 38.32. The extra 0.3 nV/rtHz comes from the trim path, since the amplifier's figure stays at 25.77. The trim loop's phase margin is 72.1 degrees at typ, as before. The trim bench with its 20 mismatch samples (`signoff sim signoff/snica.toml trim --corner typ,slow,fast -j 1`, commit 684523f) gives an offset sigma of 220, 221 and 218 uV at typ, slow and fast and a current of 22.0 to 33.9 uA. The new devices of `bias` change every sample's draw, so these sigmas compare with the 168.5 to 171.2 uV and the 256 to 263 uV of the two earlier draws, not with either alone.
