@@ -107,6 +107,6 @@ s.mos('nmos', 'MO4', *s.place(), 'outn', 'nt', 'vss', 'vss', '2u', '4u', note='s
 # frequency otherwise moves every current of the stage, and with them its output
 # offset, which the bandpass passes and the demodulator brings to baseband.
 s.column()
-s.chain('RBF', 'ib', 'ibf', 10, '0.5e-6', '160e-6', '0.8 MOhm in all, pole near 40 kHz with MBF', 'bf')
+s.chain('RBF', 'ib', 'ibf', 10, '0.5e-6', '160e-6', '0.8 MOhm in all, pole near 45 kHz with MBF', 'bf')
 s.mos('nmos', 'MBF', *s.place(), 'vss', 'ibf', 'vss', 'vss', '20u', '20u', note='gate capacitor, 4.4 pF')
 s.write(OUTPUT)
