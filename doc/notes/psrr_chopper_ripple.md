@@ -73,4 +73,25 @@ Every run below is `signoff sim signoff/snica.toml psrr --samples 2 --at fripple
 
 The two stopped runs, copied standalone with 10 pF on `vref`, gave 90.01 dB (sample 1, code 54) and 75.55 dB (sample 70003, code 48).
 
-The lowest figure is 69.89 dB, slow sample 70001. In its static AC deck the first-stage devices' own supply path leads with 71.7 dB alone. That supply moves the common-mode reference `vref` by 0.46 V per volt at 190 kHz, and the common-mode loop follows it, so the first stage's outputs carry 0.53 V per volt of common-mode ripple. Each single-ended bandpass amplifies it to 4.6 V per volt at its output, and the mismatch of the two sides (1.4 % on this sample) turns it into a differential signal. The filter leaves that path and the wiring paths in place. The `signoff sim signoff/core.toml core --corner typ,slow,fast -j 1` run at commit b0f6e77 gave a first-stage gain of 36.67, 35.60 and 37.54 dB.
+With the bench's capacitor on `vref`, `signoff sim signoff/snica.toml psrr --corner typ,slow,fast --samples 2 --at fripple=190e3 -j 2` at commit 8a021b4 ran CI's set at 190 kHz, and every run finished.
+
+| Corner | Plain (dB) | Sample 1 (dB) | Sample 2 (dB) |
+|---|---|---|---|
+| typ | 78.94 | 84.84 | 83.53 |
+| slow | 75.67 | 90.01 | 79.16 |
+| fast | 79.71 | 88.63 | 90.06 |
+
+The figures that the earlier commit also gave moved by at most 0.01 dB, and the codes did not change.
+
+Every sample run meets the design's 66 dB at 190 kHz. The filter costs no noise, loop margin or current. The runs below were made at commit 8a021b4, whose circuit is that of commit b0f6e77, and the figures before are those of the sign-off run of commit 70b99cd (`doc/datasheet.md`). The core bench (`signoff sim signoff/core.toml core --corner typ,slow,fast -j 1`, commit b0f6e77) gave a first-stage gain of 36.67, 35.60 and 37.54 dB, inside its 35 to 39 dB.
+
+| Run | Figure | Before | After |
+|---|---|---|---|
+| `signoff sim signoff/snica.toml noise --corner typ,slow -j 2` | input noise at typ and slow (nV/rtHz) | 38.32 and 38.89 | 38.32 and 38.82 |
+| `signoff sim signoff/snica.toml loops --corner typ -j 2` | common-mode loop's phase margin at typ (deg) | 61.05 | 61.03 |
+
+## What is left
+
+The lowest figure is 69.89 dB, slow sample 70001. In its static AC deck the first-stage devices' own supply path leads with 71.7 dB alone. That supply moves the common-mode reference `vref` by 0.46 V per volt at 190 kHz, and the common-mode loop follows it, so the first stage's outputs carry 0.53 V per volt of common-mode ripple. Each single-ended bandpass amplifies it to 4.6 V per volt at its output, and the mismatch of the two sides (1.4 % on this sample) turns it into a differential signal. The wiring to `vdd` of the input nets comes next, with 77.7 dB alone.
+
+Neither path was changed here. A closer match of the two bandpass sides, or a common-mode reference of the first stage that follows `vcm` at 190 kHz, would shorten the common-mode path. `vss` tracks on both sides of the input tracks, with `op` and `on` routed alike, would shorten the wiring paths. The 10 kHz line, which the trim output's bias sets, is not affected by either.
