@@ -18,7 +18,7 @@ The core was simulated from its extracted layout and the other blocks from their
 
 The paths were separated in scratch copies of these run folders, which are not kept. Each copy runs the ripple run alone at the code of its trim run and takes the gain from that trim run. Every block of `snica` was given its own supply source, and the ripple was put on some of them only. On sample 70002 the copy with every source rippled gave 66.79 dB, as the bench did, the core's supply alone gave 69.98 dB, and every supply but the core's gave 71.72 dB.
 
-Static AC decks then ranked the paths faster. They hold the clocks in each of the two modulator phases and put an AC source on one supply at a time. The mean of the two phases' responses at `bpp - bpn` is the part that the modulator does not chop, and half the difference of the two phases' responses to the detector is the signal gain G. A path of response S then gives an estimate of 20 log10(4 G / (pi S)). The estimate gave 67.2 dB for sample 70002 and 70.1 dB for its core alone, close to the transients above, and 66.4 dB for sample 2, 2.6 dB above its transient. The core's supply was split further in the extracted netlist, into the wiring capacitance to `vdd` of each net and the devices of the modulator, the followers and the rest of the first stage. The bias block's share was split among its outputs with a series source on each.
+Static AC decks then ranked the paths faster. They hold the clocks in each of the two modulator phases and put an AC source on one supply at a time. The mean of the two phases' responses at `bpp - bpn` is the part that the modulator does not chop, and half the difference of the two phases' responses to the detector is the signal gain G. A path of response S then gives an estimate of 20 log10(4 G / (pi S)). The estimate gave 67.2 dB for sample 70002 and 70.1 dB for its core alone, close to the transients above, and 66.4 dB for sample 2, 2.6 dB above its transient. The core's supply was split further in the extracted netlist, into the wiring capacitance to `vdd` of each net and the devices of the modulator, the followers and the rest of the first stage. The bias block's share was split among its outputs with a series source on each, and the parts add up to the block's own path within 7 to 30 %.
 
 | Path, estimate alone (dB) | Plain | Sample 2 | Sample 70002 |
 |---|---|---|---|
@@ -89,9 +89,11 @@ Every sample run meets the design's 66 dB at 190 kHz. The filter costs no noise,
 |---|---|---|---|
 | `signoff sim signoff/snica.toml noise --corner typ,slow -j 2` | input noise at typ and slow (nV/rtHz) | 38.32 and 38.89 | 38.32 and 38.82 |
 | `signoff sim signoff/snica.toml loops --corner typ -j 2` | common-mode loop's phase margin at typ (deg) | 61.05 | 61.03 |
+| `signoff sim signoff/snica.toml channel --corner typ --samples 0 -j 2` | channel gain at typ (dB) | 62.03 | 62.12 |
+| same | power at typ (uW) | 336 | 335.6 |
 
 ## What is left
 
-The lowest figure is 69.89 dB, slow sample 70001. In its static AC deck the first-stage devices' own supply path leads with 71.7 dB alone. That supply moves the common-mode reference `vref` by 0.46 V per volt at 190 kHz, and the common-mode loop follows it, so the first stage's outputs carry 0.53 V per volt of common-mode ripple. Each single-ended bandpass amplifies it to 4.6 V per volt at its output, and the mismatch of the two sides (1.4 % on this sample) turns it into a differential signal. The wiring to `vdd` of the input nets comes next, with 77.7 dB alone.
+The lowest figure is 69.89 dB, slow sample 70001. In a static AC deck made from its run folder at commit b0f6e77 the first-stage devices' own supply path leads with 71.7 dB alone. That supply moves the common-mode reference `vref` by 0.46 V per volt at 190 kHz, and the common-mode loop follows it, so the first stage's outputs carry 0.53 V per volt of common-mode ripple. Each single-ended bandpass amplifies it to 4.6 V per volt at its output, and the mismatch of the two sides (1.4 % on this sample) turns it into a differential signal. The wiring to `vdd` of the input nets comes next, with 77.7 dB alone.
 
 Neither path was changed here. A closer match of the two bandpass sides, or a common-mode reference of the first stage that follows `vcm` at 190 kHz, would shorten the common-mode path. `vss` tracks on both sides of the input tracks, with `op` and `on` routed alike, would shorten the wiring paths. The 10 kHz line, which the trim output's bias sets, is not affected by either.
