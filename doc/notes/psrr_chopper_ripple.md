@@ -94,6 +94,6 @@ Every sample run meets the design's 66 dB at 190 kHz. The filter costs no noise,
 
 ## What is left
 
-The lowest figure is 69.89 dB, slow sample 70001. In a static AC deck made from its run folder at commit b0f6e77 the first-stage devices' own supply path leads with 71.7 dB alone. That supply moves the common-mode reference `vref` by 0.46 V per volt at 190 kHz, and the common-mode loop follows it, so the first stage's outputs carry 0.53 V per volt of common-mode ripple. Each single-ended bandpass amplifies it to 4.6 V per volt at its output, and the mismatch of the two sides (1.4 % on this sample) turns it into a differential signal. The wiring to `vdd` of the input nets comes next, with 77.7 dB alone.
+The lowest figure is 69.89 dB, slow sample 70001. In a static AC deck made from its run folder at commit b0f6e77 the first-stage devices' own supply path leads with 71.7 dB alone. That supply moves the first stage's own common-mode reference, the divider RRA and RRB, by 0.46 V per volt at 190 kHz, and the common-mode loop follows it, so the first stage's outputs carry 0.53 V per volt of common-mode ripple. Each single-ended bandpass amplifies it to 4.6 V per volt at its output, and the mismatch of the two sides (1.4 % on this sample) turns it into a differential signal. The wiring to `vdd` of the input nets comes next, with 77.7 dB alone.
 
 Neither path was changed here. A closer match of the two bandpass sides, or a common-mode reference of the first stage that follows `vcm` at 190 kHz, would shorten the common-mode path. `vss` tracks on both sides of the input tracks, with `op` and `on` routed alike, would shorten the wiring paths. The 10 kHz line, which the trim output's bias sets, is not affected by either.
