@@ -83,6 +83,8 @@ With the bench's capacitor on `vref`, `signoff sim signoff/snica.toml psrr --cor
 
 The figures that the earlier commit also gave moved by at most 0.01 dB, and the codes did not change.
 
+The other two ripple frequencies were run on CI's samples at slow and fast with `signoff sim signoff/snica.toml psrr --corner slow,fast --samples 2 --at fripple=10e3,1.1e6 -j 2` at commit 8a021b4, and every run finished. At 1.1 MHz the samples give 93.22 and 98.90 dB at slow and 102.26 and 106.85 dB at fast. At 10 kHz they give 61.37 and 61.36 dB at slow and 60.08 and 60.18 dB at fast, with plain runs of 61.41 and 60.12 dB, as before the filter. That line comes from the trim output's bias and stays under the design's 66 dB.
+
 Every sample run meets the design's 66 dB at 190 kHz. The filter costs no noise, loop margin or current. The runs below were made at commit 8a021b4, whose circuit is that of commit b0f6e77, and the figures before are those of the sign-off run of commit 70b99cd (`doc/datasheet.md`). The core bench (`signoff sim signoff/core.toml core --corner typ,slow,fast -j 1`, commit b0f6e77) gave a first-stage gain of 36.67, 35.60 and 37.54 dB, inside its 35 to 39 dB.
 
 | Run | Figure | Before | After |
