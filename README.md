@@ -57,6 +57,7 @@ Other targets:
 | `make loops CORNER=slow` | Loop gain, phase margins and bandpass Q |
 | `make startup CORNER=fast` | Bias and first-stage start-up after 10 us and 1 ms supply ramps |
 | `make comparator CORNER=typ` | Comparator offset over 20 mismatch samples |
+| `signoff sim signoff/snica.toml bias --corner typ` | The supply current of `bias` and the sensitivity of its gate `pb` to the supply, at DC and at 10 kHz |
 | `signoff sim signoff/snica.toml trim --corner typ` | Offset, output resistance and steps of the trim path |
 | `signoff sim signoff/core.toml core --corner typ` | The first stage's gain with the modulator held in one phase |
 | `make model-check CORNER=slow` | The model, with its parameters from the block runs of that corner, against the transistor channel |
