@@ -12,9 +12,11 @@ MP1 and MN2 are now cascoded, and the diodes MN1 and MP2 stay plain, so every dr
 |---|---|---|
 | vdd - pb per volt, DC (mV/V), typ, slow, fast | 31.7, 31.3, 33.8 | 1.11, 1.07, 1.34 |
 | vdd - pb per volt, 10 kHz (mV/V), typ, slow, fast | 27.4, 31.3, 26.3 | 1.07, 1.19, 1.11 |
+| nb per volt, DC (mV/V), typ, slow, fast | not run | 0.62, 0.62, 0.74 |
+| nb per volt, 10 kHz (mV/V), typ, slow, fast | not run | 0.59, 0.68, 0.60 |
 | Supply current of the bias bench (uA), typ, slow, fast | 31.2, 23.6, 44.4 | 29.0, 22.3, 42.1 |
 
-The figures come from `signoff sim signoff/snica.toml bias --corner typ,slow,fast -j 2` on the schematic. The "after" column was run at commit 684523f, and the "before" column with the same deck on the reference of commit 46e03b6. The bench's current includes the 19 uA that the outputs deliver to their diodes and the `vcm` divider, so the bias draws 2.2 uA less at typ than before, of which about 0.1 uA is the slightly lower output current. With 10 mismatch samples (`--samples 10`, same commit) the worst sensitivity is 1.13, 1.21 and 1.34 mV/V at typ, slow and fast. At the crossings (`signoff sim crossings/crossings.toml bias --corner fast_hot_low,slow_fast_passives,fast_slow_passives -j 1`, same commit) it is 1.41, 1.31 and 1.16 mV/V.
+The figures come from `signoff sim signoff/snica.toml bias --corner typ,slow,fast -j 2` on the schematic. The "after" column was run at commit 684523f, and its rows for the NMOS mirror gate `nb` at commit 71ea000, where the bench reads `nb` against `vss` too and prints the worst of the four figures as `gate_mv`, and the "before" column with the same deck on the reference of commit 46e03b6. The bench's current includes the 19 uA that the outputs deliver to their diodes and the `vcm` divider, so the bias draws 2.2 uA less at typ than before, of which about 0.1 uA is the slightly lower output current. With 10 mismatch samples (`--samples 10`, same commit) the worst sensitivity is 1.13, 1.21 and 1.34 mV/V at typ, slow and fast. At the crossings (`signoff sim crossings/crossings.toml bias --corner fast_hot_low,slow_fast_passives,fast_slow_passives -j 1`, same commit) it is 1.41, 1.31 and 1.16 mV/V.
 
 The output currents move by less than 2 % from before. In a scratch deck of the bias bench with a 0 V source in series with each diode, `ibfs` gave 4.79, 3.68 and 7.08 uA at typ, slow and fast, against 4.82, 3.62 and 6.98 uA before.
 
