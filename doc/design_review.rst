@@ -127,7 +127,7 @@ The plan was revised after the first transistor-level cut (cooled trim output, t
      - The cooled amplifier's gate is the only gate on the trim node, so supply coupling there is chopped and amplified like the detector. A pair in a well at ``vdd`` or a plain tail gives 40 to 50 dB.
      - Blocks the supply-rejection row
      - The pair sits in its own well tied to its sources, the tail is cascoded, and the output stage and the 1 pF are referred to ``vss``.
-     - Project row ``psrr_mismatch``: ``psrr`` with two fixed-seed mismatch samples at every corner and ripple frequency, each trimmed first. The cooled output's own rejection misses 66 dB at every frequency in scratch decks, because the bias voltage of its tail moves with the supply, and that also sets the channel's 10 kHz line (``doc/notes/trim_supply_coupling.md``, ``trim-output-table`` in ``signoff/pending``). Two more seeds are recorded in ``doc/psrr_seeds.md``, 60.0 dB at worst.
+     - Project row ``psrr_mismatch``: ``psrr`` with two fixed-seed mismatch samples at every corner and ripple frequency, each trimmed first. The bias voltage of the cooled output's tail used to move with the supply and set the channel's 10 kHz line near 60 dB. The cascoded reference of commit 684523f holds ``pb`` to ``vdd`` within 1.1 to 1.4 mV per volt (project row ``bias_supply``), and the cooled output's rejection at 10 kHz is now 80.6 to 83.7 dB in scratch decks (``doc/notes/trim_supply_coupling.md``). More seeds are recorded in ``doc/psrr_seeds.md``.
    * - 13
      - In a two-level decoder whose coarse tree carries the fine string's current, four series switches make every eighth step 1.53 LSB, and about one part in eight ends at 31 uV.
      - Misses the offset row for some parts
@@ -156,8 +156,8 @@ The plan was revised again after the core was drawn and the cooled trim output b
    * - 15
      - The cooled output's resistance is Rf/(1 + gm RL). Rf and RL are rhigh and gm follows 1/R of rppd, so the resistance follows rppd over corners, a maximum over minimum near 1.25 where 270 to 330 kOhm allows 1.22. The row held the plain run only and printed met, while the trim bench's own mismatch samples reached 267.7 kOhm at typ and 334.5 kOhm at slow.
      - The bench passes a failing design, and the band is out of reach at N = 16 by analysis
-     - Project row ``trim_rout`` holds the trim bench's 20 samples at every corner. It misses with 13 of 60 samples outside, so it is listed in ``signoff/pending`` as ``snica:spec:trim_rout`` with the analysis and the attempts of ``doc/notes/trim_rout_spread.md``. A tail biased from ``vlr`` across an rppd resistor held the band but raised the noise at fast, and was not kept. Project row ``offset_before_range`` holds the offset before trim, which the match protects, within -1100 to 1100 uV at every corner with three samples.
-     - ``trim`` with 20 samples at every corner (row ``trim_rout``). ``channel`` prints ``offset_before_uv`` at every corner and sample (row ``offset_before_range``). The channel bench has not been run since that row was added. Its recorded runs give -610 to 100 uV in eight runs, and the stopped slow sample 2 keeps the row listed as ``snica:spec:offset_before_range``.
+     - Project row ``trim_rout`` holds the trim bench's 20 samples at every corner. It misses with 5 of 60 samples outside in the CI run of commit 5e54668 (13 before the cascoded reference changed the draw), so it is listed in ``signoff/pending`` as ``snica:spec:trim_rout`` with the analysis and the attempts of ``doc/notes/trim_rout_spread.md``. A tail biased from ``vlr`` across an rppd resistor held the band but raised the noise at fast, and was not kept. Project row ``offset_before_range`` holds the offset before trim, which the match protects, within -1100 to 1100 uV at every corner with three samples.
+     - ``trim`` with 20 samples at every corner (row ``trim_rout``). ``channel`` prints ``offset_before_uv`` at every corner and sample (row ``offset_before_range``). The CI run of commit 5e54668 gives -383 to 233 uV in all nine mismatch runs.
    * - 16
      - CI may land on a 2-core machine. The 201 CPU minutes of a fresh-clone CI run, plus a model bench with a 0.2 ms transistor channel (about 11 CPU minutes over three corners), the bandpass fault that reruns it (11 more), the CMFB fault's start-up runs (4.5) and the flow, logic bench and faults (about 8.5), come to about 236 CPU minutes, 118 minutes on 2 cores with perfect packing. The sparse solver, which carried the stopped run through, costs 1.2 times KLU on the channel.
      - Blocks landing on a 2-core machine
@@ -166,13 +166,13 @@ The plan was revised again after the core was drawn and the cooled trim output b
    * - 17
      - The cooled output's 66 dB of rejection is out of reach at 190 kHz and 1.1 MHz. With ``pbf`` and ``pcs`` held ideally to ``vdd``, an untraced path still leaves 62.8 to 66.0 dB at 1.1 MHz, and the supplies of the DAC and the modulator alone give 54 to 55 dB there. Ripple at those frequencies leaves the chopper far from baseband (1.1 MHz lands near 100 kHz, under the low-pass), and the channel rejects 190 kHz by 66 dB or more and 1.1 MHz by over 100 dB.
      - A design-table row that no bias meets, and that blocks nothing at the output
-     - The cooled output's rejection is held at 66 dB at 10 kHz, the line that reaches the output at a gain of one, and reported at 190 kHz and 1.1 MHz, which the channel's own psrr rows hold. The 10 kHz figure still misses with 59.9 to 63.2 dB, because ``pb`` moves with the supply, and the cooled output's design table is listed in ``signoff/pending`` as ``trim-output-table``.
-     - Project row ``psrr_mismatch``: ``psrr`` with two samples at every corner and ripple frequency, 60.1 dB at worst. The cooled output's design table in ``doc/notes/trim_supply_coupling.md``, from scratch decks of the schematic.
+     - The cooled output's rejection is held at 66 dB at 10 kHz, the line that reaches the output at a gain of one, and reported at 190 kHz and 1.1 MHz, which the channel's own psrr rows hold. The 10 kHz figure missed with 59.9 to 63.2 dB while ``pb`` moved with the supply. With the cascoded reference of commit 684523f it is 80.6 to 83.7 dB with three mismatch samples at each corner. The other misses of the cooled output's design table (noise, current and gain) keep it listed in ``signoff/pending`` as ``trim-output-table``. The statement that the channel rejects 190 kHz by 66 dB or more did not hold: CI's slow sample 2 gave 63.8 dB at commit 46e03b6, through ripple on A1's bias current, which is now filtered at A1's mirror gate (``doc/notes/psrr_chopper_ripple.md``).
+     - Project row ``psrr_mismatch``: ``psrr`` with two samples at every corner and ripple frequency, 69.46 dB at worst (slow, 190 kHz, sample 1) in the CI run of commit 5e54668. The cooled output's design table in ``doc/notes/trim_supply_coupling.md``, from scratch decks of the schematic.
    * - 18
      - The power row has 14 uW left at typ (336 uW measured). A cascoded copy of the present constant-gm reference at its 4.8 uA a branch, with its start-up and a diode referred to ``vdd``, draws about 15.8 uA (19 uW) and brings the channel to about 355 uW.
      - Blocks the power row
-     - The cooled output's supply-independent bias gets at most 5 uA in all, with branches near 1 uA, or is made by cascoding the present reference. Not built yet: the cooled output still takes ``pb`` from the constant-gm reference, listed in ``signoff/pending`` as ``trim-output-table``. The tail from ``vlr`` tried for finding 15 drew 1.7 uA more at typ.
-     - Row ``power``: ``channel`` prints ``power_uw`` at typ, 336 uW at commit 09d5f50.
+     - The cooled output's supply-independent bias gets at most 5 uA in all, with branches near 1 uA, or is made by cascoding the present reference. The present reference was cascoded (commit 684523f): MP1 and MN2 have cascodes, two 1 uA branches make their gates, and the core runs at three 1 uA units a branch in place of five, so ``bias`` draws 2.2 uA less at typ than before (``doc/notes/bias_supply_sensitivity.md``). The tail from ``vlr`` tried for finding 15 drew 1.7 uA more at typ.
+     - Row ``power``: ``channel`` prints ``power_uw`` at typ, 336 uW at commit 09d5f50 and 331.2 uW with the cascoded reference in the CI run of commit 5e54668. Row ``bias_supply``: the ``bias`` bench prints the supply sensitivity of ``pb`` and ``nb``, 1.34 mV/V at worst.
    * - 19
      - A demodulator phase that follows the bandpass adds about 2.6 dB at slow and fast and nothing at typ, so typ stays 1.0 dB under 63 dB and fast moves to 61.3 dB. A phase set for each corner in the bench would read 58.0 dB at slow, where the part's fixed phase gives 55.4 dB.
      - Margin
@@ -182,7 +182,7 @@ The plan was revised again after the core was drawn and the cooled trim output b
      - Mismatch seeds outside CI's draw, at the same commit and settings, stopped with ``timestep too small`` in 4 of 6 runs at typ and slow, against 1 of 9 in CI: twice just after the supply ramp, once in the ramp and once at a ``ckd`` edge before ``done`` (node ``vref``). Both fast runs finished. In the CI stop and the three near the ramp, nearly every rppd and rhigh warned that its voltage to the body exceeded ``vmax``, so the whole solution diverged in one Newton step. The CI settings were chosen on CI's seeds, so they don't carry over.
      - The calibration fails at random on a user's seed
      - A stop is traced to its cause and fixed there, by design or by a solver setting that loosens no tolerance that a figure reads. The trace in ``doc/notes/channel_solver_stops.md`` found that the Newton iteration fails from a converged state on the first step after a clock-edge breakpoint, whatever the method, tolerances, gmin, iteration limit, order or clock edge, and that ngspice then can't recover, because it retries from the last iterate, which its OSDI device models evaluate. No deck setting or circuit change tried ended the stops: ``trtol`` 1 (commit 1a126be) stopped CI's slow plain run instead, at 1.8 times the CPU, so commit b8f2ed0 set it back to 7. The stops stay listed in ``signoff/pending`` (``snica:spec:offset_trimmed``, ``snica:spec:gain_mismatch``, ``snica:spec:offset_before_range`` and ``channel-stops``).
-     - ``make channel-seeds`` on seed 21 (``doc/channel_seeds.md``): 9 of 36 held-out mismatch runs stopped, none at fast, and every run that finished met the gain and offset limits. The 12 channel runs of CI, where the slow sample 2 stops at 635.25 us.
+     - ``make channel-seeds`` on seed 21 (``doc/channel_seeds.md``): 9 of 36 held-out mismatch runs stopped, none at fast, and every run that finished met the gain and offset limits. The 12 channel runs of CI, all of which finished in the CI run of commit 5e54668, after the cascoded reference and the filter at A1's mirror gate changed the circuit. The stops were not fixed there, and the held-out seeds still stop (``channel-stops``).
    * - 21
      - ``make cal CORNER=slow SEED=7``, a command of the specification, ended with ``SIGNOFF ERROR``, because ``signoff sim`` takes ``--samples 0`` or 2 and more, never 1.
      - A command of the specification does not run

@@ -16,25 +16,29 @@ The detector signal is modulated to 200 kHz, amplified by a resistively degenera
 
 ## Results
 
-The table holds the worst figure of each main row over the three corners (typ, slow and fast). Every figure comes from `.ci/run` on a fresh clone of commit 70b99cd (2026-12-24, `signoff run signoff/snica.toml`, verdict `SIGNOFF OPEN`). The channel, psrr and noise benches simulate the core extracted from its layout and the other blocks as schematics, the model rows compare the model with that channel, the logic rows come from Icarus on the model, and the flow rows from the routed logic. The datasheet (`doc/datasheet.md`) lists every row with its typical and worst figure, its netlist and its plots, and `doc/records.md` keeps the records of earlier runs, CPU time and fresh-clone commands.
+The table holds the worst figure of each main row over the three corners (typ, slow and fast). Every figure comes from `.ci/run` on a fresh clone of commit 5e54668 (2026-12-24, `signoff run signoff/snica.toml`). That run ended `SIGNOFF FAIL` only because four rows of `signoff/pending` had nothing left under them, because all twelve channel runs finished, and those rows were then removed. The channel, psrr and noise benches simulate the core extracted from its layout and the other blocks as schematics, the model rows compare the model with that channel, the logic rows come from Icarus on the model, and the flow rows from the routed logic. The datasheet (`doc/datasheet.md`) lists every row with its typical and worst figure, its netlist and its plots, and `doc/records.md` keeps the records of earlier runs, CPU time and fresh-clone commands.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Channel gain at 300 uV (dB) | 54 to 63 | 62.03 at typ, 58.74 at fast | slow not measured | slow plain run stopped, pending |
-| Offset after trim, 3 samples (uV) | +-30 | -7.77 | fast sample 3 | slow sample 2 stopped, pending |
+| Channel gain at 300 uV (dB) | 54 to 63 | 62.11 at typ, 55.71 at slow | typ and slow | met |
+| Offset after trim, 3 samples (uV) | +-30 | 9.42 | typ sample 1 | met |
 | Calibration done after enable (us) | at most 600 | 550 | typ | met |
-| Power (uW) | at most 350 at typ | 336 | typ | met |
+| Power (uW) | at most 350 at typ | 331.2 | typ | met |
 | Input noise at 200 kHz (nV/rtHz) | at most 40 (stretch 25) | 38.9 | slow | met |
-| Supply rejection, plain runs and 2 samples (dB) | at least 60 | 60.08 | fast, 10 kHz, sample 1 | met |
-| Trim output resistance, 20 samples (kOhm) | 270 to 330 | 334.5 | slow sample 2 | missed, pending |
-| Model gain against the transistors (dB) | +-0.5 | -0.32 | slow | met |
-| Model gain (dB) | 54 to 63 | 55.23 | slow | met |
+| Supply rejection, plain runs and 2 samples (dB) | at least 60 (design 66) | 69.46 | slow, 190 kHz, sample 1 | met |
+| Supply sensitivity of the bias gates (mV/V) | at most 3 | 1.34 | fast | met |
+| Trim output resistance, 20 samples (kOhm) | 270 to 330 | 333.6 | slow sample 1 | missed, pending |
+| Trim steps, 20 samples (LSB) | 0.9 to 1.1 | -1813 | slow sample 4, one broken sweep point | missed, pending |
+| Model gain against the transistors (dB) | +-0.5 | -0.31 | slow | met |
+| Model gain (dB) | 54 to 63 | 55.57 | slow | met |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus, on the model | met |
 | Logic routing violations | 0 | 0 | slow and fast | met |
 | Logic setup and hold slack, 5 % derate (ns) | at least 0 | 3998, 0.120 | slow and fast | met |
 | Planted faults caught | all | 4 of 4 | `faults` of both configurations | met |
 
-The design is not signed off. `signoff/pending` lists every row that is still missed or not measured, among them the channel runs that stop with `timestep too small` (two of the twelve in this run), the spread of the trim output's resistance, the share of noisy calibrations inside 30 uV at the slow and fast corners (`doc/cal_noise.md`), and the CPU time of CI. That run took 35.7 minutes on 8 cores and 259.9 CPU minutes by `/usr/bin/time`. On 2 cores an earlier commit took 200.4 CPU minutes before the model, logic, flow and three planted faults were added, which add about 15 (`doc/records.md`, CPU time), so CI is over its 200 CPU minutes. Because machines of this kind differ in speed by about 2.5 times, the bench budget is a ratio to the first cut (commit 1542cb0) measured side by side on this machine: one plain channel run at typ took 0.377 of the first cut's CPU (371.3 against 984.1 s, commit b8f2ed0, `doc/records.md`). The CPU minutes of the CI runs above are sums by `/usr/bin/time` on this machine alone, not ratios.
+The supply rejection row is the specification's 60 dB. The design holds itself to 66 dB on every sample of CI and of the seed record in `doc/psrr_seeds.md`, at every corner and ripple frequency, as margin against mismatch.
+
+The design is not signed off. `signoff/pending` lists every row that is still missed or not measured, among them the spread of the trim output's resistance, a trim sweep whose Newton iteration diverges at one code of one sample, the share of noisy calibrations inside 30 uV at the slow and fast corners (`doc/cal_noise.md`), the channel runs on held-out seeds that stop with `timestep too small`, and the CPU time of CI. The run above took 34.3 minutes on 8 cores and 241.3 CPU minutes by `/usr/bin/time`, while runs outside CI shared the machine at the lowest priority, so CI is over its 200 CPU minutes. Because machines of this kind differ in speed by about 2.5 times, the bench budget is a ratio to the first cut (commit 1542cb0) measured side by side on this machine: one plain channel run at typ took 0.377 of the first cut's CPU (371.3 against 984.1 s, commit b8f2ed0, `doc/records.md`). The CPU minutes of the CI runs above are sums by `/usr/bin/time` on this machine alone, not ratios.
 
 ## Getting started
 

@@ -70,7 +70,11 @@ The benches added since were timed alone on two cores by `/usr/bin/time`: the mo
 
 `.ci/run` on a fresh clone of commit be8ad2f, which changed only documents, the pending list and the benches' `minutes` since commit 70b99cd, took 29.5 minutes and 213.8 CPU minutes on 8 cores (12749 s user and 79 s system), gave the same figures in every row and the same two stopped runs, and ended `SIGNOFF PASS` for `core.toml` and `SIGNOFF OPEN` for `snica.toml`. The two 8-core runs differ by 46 CPU minutes for the same work, which is the spread of CPU time under full load on this machine, so only a run pinned to 2 cores can decide the 200-minute budget.
 
-Each bench's `minutes` is at least three times its longest run timed alone or in those CI runs: channel 60 against 646 s, psrr 15 against 204 s, noise 15 against 201 s, startup 10 against 115 s, loops 10 against 99 s, trim and comparator 5 against 56 and 10 s, model 10 against 129 s, logic 10 against about 80 s alone, and flow 10 against 164 s. The psrr, noise, loops and flow figures were raised after the run of commit 70b99cd, where they held less than three times its longest runs.
+`.ci/run` on a fresh clone of commit 46e03b6, the same way with `CI=true` and `../shared` beside it, took 30.6 minutes and 224.3 CPU minutes on 8 cores, and ended `SIGNOFF PASS` for `core.toml` and `SIGNOFF OPEN` for `snica.toml` with the same two stopped channel runs.
+
+`.ci/run` on a fresh clone of commit 5e54668, which brought in the cascoded reference and the filter at A1's mirror gate, took 34.3 minutes and 241.3 CPU minutes on 8 cores (14404 s user and 74 s system). Six runs outside CI (crossings and psrr seeds) shared the machine at `nice 19` for the whole run, so this figure is not a clean measure. It ended `SIGNOFF PASS` for `core.toml` and `SIGNOFF FAIL` for `snica.toml`, because all twelve channel runs finished, so the four pending rows of the stopped runs (`gain`, `offset_trimmed`, `gain_mismatch` and `offset_before_range`) had nothing under them. Every other failing row was listed. By the times of its run folders the 12 channel runs took 115.3 minutes (621 s at most), the 27 psrr runs 61.6 (174 s), the 60 trim runs 21.2 (67 s), the 60 comparator runs 5.0, the loops, noise and startup runs 5.1, 11.0 and 6.3 (121, 415 and 128 s at most), and the three `bias` runs about 1 s each.
+
+Each bench's `minutes` is at least three times its longest run timed alone or in those CI runs: channel 60 against 646 s, psrr 15 against 204 s, noise 25 against 415 s, startup 10 against 115 s, loops 10 against 99 s, trim and comparator 5 against 56 and 10 s, model 10 against 129 s, logic 10 against about 80 s alone, flow 10 against 164 s, and bias 3 against about 1 s. The psrr, noise, loops and flow figures were raised after the run of commit 70b99cd, and noise again after the run of commit 5e54668, where they held less than three times its longest runs.
 
 ## Flow of the calibration logic
 
