@@ -142,7 +142,7 @@ signoff: all
 
 # block benches and the channel at the crossings of the corners, outside CI
 CROSSINGS = slow,fast_hot_low,slow_fast_passives,fast_slow_passives
-CROSSING_BENCHES = loops startup comparator noise trim
+CROSSING_BENCHES = bias loops startup comparator noise trim
 JOBS ?= 2
 
 crossings: all
@@ -155,7 +155,7 @@ crossings: all
 	cat build/crossings/*/spec/table.md; exit $$status
 
 # supply rejection with mismatch at more fixed seeds, outside CI
-PSRR_SEEDS ?= 11 12
+PSRR_SEEDS ?= 7 11 12 13 14 15
 RIPPLES = 10e3 190e3 1.1e6
 
 psrr-seeds: all

@@ -127,7 +127,7 @@ The plan was revised after the first transistor-level cut (cooled trim output, t
      - The cooled amplifier's gate is the only gate on the trim node, so supply coupling there is chopped and amplified like the detector. A pair in a well at ``vdd`` or a plain tail gives 40 to 50 dB.
      - Blocks the supply-rejection row
      - The pair sits in its own well tied to its sources, the tail is cascoded, and the output stage and the 1 pF are referred to ``vss``.
-     - Project row ``psrr_mismatch``: ``psrr`` with two fixed-seed mismatch samples at every corner and ripple frequency, each trimmed first. The bias voltage of the cooled output's tail used to move with the supply and set the channel's 10 kHz line near 60 dB. The cascoded reference of commit 684523f holds ``pb`` to ``vdd`` within 1.1 to 1.4 mV per volt (project row ``bias_supply``), and the cooled output's rejection at 10 kHz is now 80.6 to 83.7 dB in scratch decks (``doc/notes/trim_supply_coupling.md``). More seeds are recorded in ``doc/psrr_seeds.md``.
+     - Project row ``psrr_mismatch``: ``psrr`` with two fixed-seed mismatch samples at every corner and ripple frequency, each trimmed first. The bias voltage of the cooled output's tail used to move with the supply and set the channel's 10 kHz line near 60 dB. The cascoded reference of commit 684523f holds ``pb`` to ``vdd`` within 1.1 to 1.4 mV per volt (project row ``bias_supply``), and the cooled output's rejection at 10 kHz is now 80.6 to 83.7 dB in scratch decks (``doc/notes/trim_supply_coupling.md``). Six more seeds are recorded in ``doc/psrr_seeds.md`` on commit 5e54668, at least 70.8 dB on every measured sample, with 23 runs of seeds 7 and 11 not measured and two stopped (``psrr-seeds`` in ``signoff/pending``).
    * - 13
      - In a two-level decoder whose coarse tree carries the fine string's current, four series switches make every eighth step 1.53 LSB, and about one part in eight ends at 31 uV.
      - Misses the offset row for some parts

@@ -23,7 +23,7 @@ COLOURS = {"typ": "#2060a0", "slow": "#c04020", "fast": "#309030"}
 COMMAND_NETLISTS = {"flow": "routed logic", "logic": "RTL", "model": "model"}
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 RUN_ROOT = re.compile(r"(/\S+?)/build/signoff/")
-STATUS = re.compile(r"^(met|missed|not measured)\b.*?(\(stretch\))?$")
+STATUS = re.compile(r"^(met|missed|measured|not measured)\b.*?(\(stretch\))?$")
 
 
 class DatasheetError(Exception):

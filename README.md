@@ -74,7 +74,7 @@ Other targets:
 | `signoff sim signoff/snica.toml flow` | The same flow as a bench, printing `route_violations`, `setup_slack_ns` and `hold_slack_ns` |
 | `make datasheet` | Rebuilds `doc/datasheet.md` and its plots from the last sign-off run in `build/signoff/snica`, and fails when there is none |
 | `make crossings` | The block benches and the channel at the crossings of the corners, outside CI (`doc/crossings.md`) |
-| `make psrr-seeds PSRR_SEEDS="11 12"` | Supply rejection with more mismatch seeds, outside CI (`doc/psrr_seeds.md`) |
+| `make psrr-seeds` | Supply rejection with two mismatch samples of each of six seeds (`PSRR_SEEDS`, 7, 11, 12, 13, 14 and 15 by default) at every corner and ripple frequency, outside CI (`doc/psrr_seeds.md`) |
 | `make channel-seeds CHANNEL_SEED=21` | Twelve mismatch samples of a seed at every corner, outside CI, with a record of every run and whether it finished |
 | `make layout`, `make drc`, `make lvs`, `make pex` | Draws the core, and runs DRC, LVS or the C-only extraction on it (`build/extracted/core.spice`) |
 | `make picture` | Redraws `doc/core_layout.png` from the layout |

@@ -2,6 +2,27 @@
 
 The channel bench was run outside CI on twelve mismatch samples that CI does not use, at every corner, to see whether its runs finish and whether the calibration holds on parts that the deck's settings were not chosen on. `make channel-seeds` runs `signoff sim signoff/snica.toml channel --corner typ,slow,fast --samples 12 --seed 21`, so sample k draws its mismatch with ngspice seed 210000 + k (CI's samples use seeds 1 to 3). The plain run of each corner is repeated with them. `snica/seed_record.py` wrote the table below from the run folders, reading each `post.log` and, for a run without figures, the line of its `run.log` where ngspice stopped.
 
+## Runs on commit 5e54668
+
+The cascoded reference and the filter at A1's mirror gate (commit 5e54668) changed the circuit, so the record was started again on that commit, with `signoff sim signoff/snica.toml channel -j 3 --corner typ,slow,fast --samples 4 --seed 21 --out build/channel_seeds/21b` on 2026-12-24, beside the crossings and the psrr seed record on the same 8 cores. It was ended by hand at 00:04 UTC for lack of time, while the first three slow samples were running, so only the plain runs and the four typ samples have a result. The fast samples, the other slow samples and samples 210005 to 210012 were not run on this commit. The wall times are long because the machine was loaded about three times over.
+
+| Corner | Sample | Run | Gain (dB) | Settling (us) | Offset before (uV) | Offset after (uV) | Code | Done (us) | Power (uW) | Wall time (min) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ | none | finished | 62.11 | 58.7 | 48 | 7.3 | 66 | 550 | 331 | 12.5 |
+| typ | 210001 | finished | 62.07 | 58.7 | 1 | 0.9 | 64 | 550 | 330 | 20.3 |
+| typ | 210002 | finished | 62.14 | 58.8 | -98 | 2.8 | 59 | 550 | 337 | 20.8 |
+| typ | 210003 | finished | 62.13 | 58.8 | -74 | 8.2 | 60 | 550 | 335 | 21.2 |
+| typ | 210004 | stopped at 15.17 us (cause unrecorded) |  |  |  |  |  |  |  |  |
+| slow | none | finished | 55.71 | 64.0 | -185 | -4.9 | 55 | 550 | 223 | 13.3 |
+| slow | 210001 | ended by hand unfinished |  |  |  |  |  |  |  |  |
+| slow | 210002 | ended by hand unfinished |  |  |  |  |  |  |  |  |
+| slow | 210003 | ended by hand unfinished |  |  |  |  |  |  |  |  |
+| fast | none | finished | 58.69 | 46.4 | 9 | 9.1 | 64 | 550 | 540 | 13.1 |
+
+Every run that finished meets the gain and offset limits. Typ sample 210004 still stops with `timestep too small`, at 15.17 us in place of 20.25 us, so the new circuit moved the stop and did not end it. The 12 channel runs of CI all finished on this commit (README), where slow sample 2 and the slow plain run had stopped before. The stops are chaotic in this sense, and a change of the circuit moves them between runs.
+
+## Runs on commit b8f2ed0
+
 The runs were made on commit b8f2ed0 with `make channel-seeds JOBS=4` on this machine (AMD EPYC, 8 cores) on 2026-12-24, with the core extracted and the other blocks as schematics. The 39 runs took 54 minutes and 211 CPU minutes, with other work on the machine. The wall time of each run is its own.
 
 | Corner | Sample | Run | Gain (dB) | Settling (us) | Offset before (uV) | Offset after (uV) | Code | Done (us) | Power (uW) | Wall time (min) |
@@ -46,7 +67,7 @@ The runs were made on commit b8f2ed0 with `make channel-seeds JOBS=4` on this ma
 | fast | 210011 | finished | 58.71 | 46.4 | -37 | 2.3 | 62 | 550 | 536 | 6.6 |
 | fast | 210012 | finished | 58.73 | 46.4 | 143 | 5.4 | 71 | 550 | 543 | 6.8 |
 
-## Findings
+## Findings of the runs on commit b8f2ed0
 
 Every run that finished meets the specification's limits on gain (54 to 63 dB) and on the offset after trim (+-30 uV). The largest offset after trim is 11.2 uV and the largest offset before trim is 374 uV, inside the +-1100 uV that the project row `offset_before_range` holds.
 
