@@ -188,3 +188,8 @@ The plan was revised again after the core was drawn and the cooled trim output b
      - A command of the specification does not run
      - ``make cal`` runs the plain run and the two mismatch samples of the seed (commit 2795454), and prints a table of every run's trim code and offsets from its run folders (commit 8ab5628). It still exits nonzero when a run stops, and sample 70002 of seed 7 stops at 9.71 us, so the command is listed in ``signoff/pending`` as ``command-record``.
      - Every command of the specification run once on a fresh clone of commits f56e8b2, 8ab5628 and 00c91bf, with what each printed (``doc/records.md``, Commands on a fresh clone).
+   * - 22
+     - A code kept from 27 C misses 30 uV at 0 and 85 C: the trim output's offset drifts ahead of the modulator.
+     - No limit missed
+     - Operation section: recalibrate after temperature moves.
+     - Scratch run; benches calibrate at one temperature.

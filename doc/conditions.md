@@ -34,6 +34,6 @@ ngspice transients are noiseless, so the offset figures of the channel bench car
 
 The noise figure is an estimate from `.noise` with the choppers held in one phase, at 200 kHz and referred to the detector source, up to the bandpass outputs. `amplifier_nv` leaves out the trim path, and the difference from `input_nv` is the cooled trim output's share. The trim node lies ahead of the modulator, so its flicker noise is not chopped away, and the 200 kHz figure does not show it. The noise bench prints the trim node's noise at 1 kHz as `trim_nv_1k` and writes its spectrum from 10 Hz to 20 kHz for the noise plot.
 
-The supply rejection is set by the 10 kHz line at every corner. That line comes from the cooled trim output, whose tail bias moves with the supply while its gate sits ahead of the modulator (`doc/notes/trim_supply_coupling.md`).
+The lowest line of the supply rejection is the one at 190 kHz, next to the chopper frequency (74.81 dB at slow in the sign-off run of commit 5e54668).
 
 The records of earlier runs, the CPU time of the benches and the commands run on a fresh clone are kept in `doc/records.md`.

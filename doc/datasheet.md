@@ -18,7 +18,7 @@ SNICA is a one-channel chopper readout for antenna-coupled NMOS terahertz detect
 
 The detector signal is modulated to 200 kHz, amplified by a resistively degenerated PMOS first stage and by a multiple-feedback bandpass on each side, demodulated and low-pass filtered. The bandpass is selective, with a low Q (about 2.1), so gain and phase hold while the RC product spreads over corners.
 
-At power-up the calibration logic `snica_cal` searches a 7-bit trim code. The trim DAC drives the second modulator input through a cooled 300 kOhm output, and a StrongARM comparator reads the sign of the output. The detector must be dark during the calibration. The logic runs from `ckm` and holds code 64 from reset. A rising edge of `enable` starts a calibration from code 64, and a falling edge neither stops it nor changes `code` or `done`. Each trial is made with `half` high, so that the kept code rounds. The search makes eight trials, each at the present code, and after each it moves the code up or down by 32, 16, 8, 4, 4, 2 and 1 codes, clamped at 0 and 127, while the last trial keeps the code or drops it by one. The steps add up to 67, so a wrong decision of the first four trials within 4 codes of its threshold is undone by the later ones. The first four trials last 14, 12, 8 and 6 periods and take one strobe each. The last four have no such redundancy, so each lasts 19, 19, 17 or 13 periods and is decided by a majority of five strobes. `done` rises 108 periods after the start, 550 us after `enable` with its synchroniser.
+At power-up the calibration logic `snica_cal` searches a 7-bit trim code. The trim DAC drives the second modulator input through a cooled 300 kOhm output, and a StrongARM comparator reads the sign of the output. The detector must be dark during the calibration. The trimmed offset holds at the temperature of the calibration. The cooled trim output's own offset moves with temperature ahead of the modulator, so with its code held a part calibrated at 27 C misses the 30 uV of the offset row at 0 C and at 85 C. Start a new calibration (a rising edge of `enable`, with the detector dark) after the die temperature has moved. The logic runs from `ckm` and holds code 64 from reset. A rising edge of `enable` starts a calibration from code 64, and a falling edge neither stops it nor changes `code` or `done`. Each trial is made with `half` high, so that the kept code rounds. The search makes eight trials, each at the present code, and after each it moves the code up or down by 32, 16, 8, 4, 4, 2 and 1 codes, clamped at 0 and 127, while the last trial keeps the code or drops it by one. The steps add up to 67, so a wrong decision of the first four trials within 4 codes of its threshold is undone by the later ones. The first four trials last 14, 12, 8 and 6 periods and take one strobe each. The last four have no such redundancy, so each lasts 19, 19, 17 or 13 periods and is decided by a majority of five strobes. `done` rises 108 periods after the start, 550 us after `enable` with its synchroniser.
 
 ## Ports
 
@@ -155,7 +155,7 @@ ngspice transients are noiseless, so the offset figures of the channel bench car
 
 The noise figure is an estimate from `.noise` with the choppers held in one phase, at 200 kHz and referred to the detector source, up to the bandpass outputs. `amplifier_nv` leaves out the trim path, and the difference from `input_nv` is the cooled trim output's share. The trim node lies ahead of the modulator, so its flicker noise is not chopped away, and the 200 kHz figure does not show it. The noise bench prints the trim node's noise at 1 kHz as `trim_nv_1k` and writes its spectrum from 10 Hz to 20 kHz for the noise plot.
 
-The supply rejection is set by the 10 kHz line at every corner. That line comes from the cooled trim output, whose tail bias moves with the supply while its gate sits ahead of the modulator (`doc/notes/trim_supply_coupling.md`).
+The lowest line of the supply rejection is the one at 190 kHz, next to the chopper frequency (74.81 dB at slow in the sign-off run of commit 5e54668).
 
 The records of earlier runs, the CPU time of the benches and the commands run on a fresh clone are kept in `doc/records.md`.
 

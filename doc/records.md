@@ -40,7 +40,7 @@ The benches differ in the netlist that stands for the drawn part of the channel.
 | `comparator` | Neither, the comparator alone |
 | `core` (`signoff/core.toml`) | Extracted `core` |
 
-The slow corner's mismatch sample 2 stops with `timestep too small` at 635.25 us, so it gives no gain and no offset, and `snica.toml` lists its three rows in `signoff/pending` (`doc/notes/channel_solver_stops.md`). The other eight runs keep the offset before trim within 610 uV, inside the +-1100 uV that the trim range of +-1.28 mV covers. The row on the trim output's resistance has since been made to hold the trim bench's 20 mismatch samples. On the same trim circuit at commit d72d704 (`signoff sim signoff/snica.toml trim --corner typ,slow,fast --samples 20 -j 2`, schematic), 13 of its 60 samples fall outside the band, so it is listed in `signoff/pending` (`doc/notes/trim_rout_spread.md`). The supply rejection is set by the 10 kHz line at every corner, and it holds only 0.08 dB of margin at fast. That line comes from the cooled trim output: the bias voltage `pb` of its tail moves with the supply, and its gate sits ahead of the modulator, so the ripple there is amplified like the detector (in a scratch copy of the psrr deck at commit d5773f8, with the core extracted and the trim output and its own copy of the bias on a clean supply, the fast 10 kHz figure rises to 98.7 dB). Its own rejection misses the 66 dB of its design table (`signoff/pending`, `trim-output-table`, `doc/notes/trim_supply_coupling.md`). Two more mismatch seeds hold 60 dB at every corner and frequency, at 60.0 dB at worst (`doc/psrr_seeds.md`), and the crossings of the corners are recorded in `doc/crossings.md`. The noise of the trim node at 1 kHz is 62 nV/rtHz at typ (`trim_nv_1k`, `make noise`), which the 200 kHz figure does not show. In these runs some operating points of the psrr bench converged only through ngspice's transient fallback, which `signoff` noted. The bench now holds the detector and trim nodes at the detector return while the operating point is found, and none of its 27 runs fell through, but one of 765 standalone operating points over the codes, corners and samples still did. Its plain rejection figures moved by -0.06 dB at slow and by less than 0.01 dB at typ and fast (`doc/notes/psrr_operating_point.md`), and the table above was not run again. The last lines of these runs were `SIGNOFF FAIL` for `snica.toml`, before the stopped run was listed, and `SIGNOFF PASS` for `core.toml`. `.ci/run` on fresh clones of commits a5b2210 and 674f0bc with an empty HOME then gave the same channel figures and the same stopped run, and ended `SIGNOFF PASS` for `core.toml` and `SIGNOFF OPEN` for `snica.toml`. The design is not signed off: the model, the logic's bench and flow, the datasheet and three of the four planted faults are not built yet, and `signoff/pending` lists each of them.
+The slow corner's mismatch sample 2 stops with `timestep too small` at 635.25 us, so it gives no gain and no offset, and `snica.toml` lists its three rows in `signoff/pending` (`doc/notes/channel_solver_stops.md`). The other eight runs keep the offset before trim within 610 uV, inside the +-1100 uV that the trim range of +-1.28 mV covers. The row on the trim output's resistance has since been made to hold the trim bench's 20 mismatch samples. On the same trim circuit at commit d72d704 (`signoff sim signoff/snica.toml trim --corner typ,slow,fast --samples 20 -j 2`, schematic), 13 of its 60 samples fall outside the band, so it is listed in `signoff/pending` (`doc/notes/trim_rout_spread.md`). At this commit, before the bias reference was cascoded, the supply rejection was set by the 10 kHz line at every corner, and it held only 0.08 dB of margin at fast. That line came from the cooled trim output: the bias voltage `pb` of its tail moved with the supply, and its gate sits ahead of the modulator, so the ripple there was amplified like the detector (in a scratch copy of the psrr deck at commit d5773f8, with the core extracted and the trim output and its own copy of the bias on a clean supply, the fast 10 kHz figure rose to 98.7 dB). Its own rejection missed the 66 dB of its design table (`signoff/pending`, `trim-output-table`, `doc/notes/trim_supply_coupling.md`). Two more mismatch seeds hold 60 dB at every corner and frequency, at 60.0 dB at worst (`doc/psrr_seeds.md`), and the crossings of the corners are recorded in `doc/crossings.md`. The noise of the trim node at 1 kHz is 62 nV/rtHz at typ (`trim_nv_1k`, `make noise`), which the 200 kHz figure does not show. In these runs some operating points of the psrr bench converged only through ngspice's transient fallback, which `signoff` noted. The bench now holds the detector and trim nodes at the detector return while the operating point is found, and none of its 27 runs fell through, but one of 765 standalone operating points over the codes, corners and samples still did. Its plain rejection figures moved by -0.06 dB at slow and by less than 0.01 dB at typ and fast (`doc/notes/psrr_operating_point.md`), and the table above was not run again. The last lines of these runs were `SIGNOFF FAIL` for `snica.toml`, before the stopped run was listed, and `SIGNOFF PASS` for `core.toml`. `.ci/run` on fresh clones of commits a5b2210 and 674f0bc with an empty HOME then gave the same channel figures and the same stopped run, and ended `SIGNOFF PASS` for `core.toml` and `SIGNOFF OPEN` for `snica.toml`. The design is not signed off: the model, the logic's bench and flow, the datasheet and three of the four planted faults are not built yet, and `signoff/pending` lists each of them.
 
 ## Design figures
 
