@@ -38,7 +38,7 @@ The table holds the worst figure of each main row over the three corners (typ, s
 
 The supply rejection row is the specification's 60 dB. The design holds itself to 66 dB on every sample of CI and of the seed record in `doc/psrr_seeds.md`, at every corner and ripple frequency, as margin against mismatch. The lowest line of the supply rejection is the one at 190 kHz, next to the chopper frequency.
 
-The offset row holds at the temperature of the calibration. With its code held, the cooled trim output's own offset moves with temperature ahead of the modulator, so a part calibrated at 27 C misses the 30 uV of the row at 0 C and at 85 C. Start a new calibration (a rising edge of `enable`, with the detector dark) after the die temperature has moved (`doc/product.md`, Operation).
+The offset row holds at the temperature of the calibration, so start a new calibration after the die temperature has moved (`doc/product.md`, Operation).
 
 The design is not signed off. `signoff/pending` lists every row that is still missed or not measured, among them the spread of the trim output's resistance, a trim sweep whose Newton iteration diverges at one code of one sample, the share of noisy calibrations inside 30 uV at the slow and fast corners (`doc/cal_noise.md`), the channel runs on held-out seeds that stop with `timestep too small`, and the CPU time of CI. The run above took 34.3 minutes on 8 cores and 241.3 CPU minutes by `/usr/bin/time`, while runs outside CI shared the machine at the lowest priority, so CI is over its 200 CPU minutes. Because machines of this kind differ in speed by about 2.5 times, the bench budget is a ratio to the first cut (commit 1542cb0) measured side by side on this machine: one plain channel run at typ took 0.377 of the first cut's CPU (371.3 against 984.1 s, commit b8f2ed0, `doc/records.md`). The CPU minutes of the CI runs above are sums by `/usr/bin/time` on this machine alone, not ratios.
 
